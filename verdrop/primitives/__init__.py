@@ -1,0 +1,1 @@
+"""Layout primitives that write GDS and SPICE from one set of parameters."""
