@@ -1,0 +1,247 @@
+Design review
+=============
+
+This table holds the findings of the review of the regulator plan (Design
+review of the regulator plan) and the three cases of a second review (issue 7).
+Each row gives the finding, its severity, the failing case with its numbers,
+the fix taken in the plan or the reason for none, and the test or run that
+covers it. Before you change the plan, look up the rows it touches here and
+keep their fixes.
+
+Review of the regulator plan
+----------------------------
+
+The findings R1 to R11 came from a review of the plan in the architecture. The
+numbers in the failing cases are the reviewers' own, worked by hand and with
+short op, dc and single-device ac decks, because no transient or loop bench of
+the regulator exists yet.
+
+At the time of writing, only the guard ring generators, the unit-cell mirror
+generator (``verdrop_nmirror_8`` and ``verdrop_pmirror_8``, each with one diode
+unit and eight output units), the layout rule script and the planted fault
+``open_ring`` are built. The sizing code, the compiler, the regulator and its
+benches do not exist yet, so nearly every row is covered by a later step.
+
+.. list-table:: Findings of the review of the regulator plan
+   :header-rows: 1
+   :widths: 5 15 8 28 24 20
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The voltage loop never reaches 0 dB.
+     - blocker
+     - tt, 1.8 V, any IL and CL. The EA and the sensor both drive node A as
+       transconductances, so with the current loop closed the tap sees
+       beta Gm_EA / g_s of only 0.4 to 1.3 (Gm_EA 7.8 to 16.7 uS, g_s 13 to
+       26 uS). There is no crossing and no ``pm_deg``, and VOUT settles at
+       1.147 to 1.157 V.
+     - Nested loops. The EA drives the sensor gate G from a high-impedance
+       node with its own dominant pole, and A gets a fixed bias IA0 (the
+       architecture, section Topology).
+     - Not built yet: sizing code (later step: sizing issue), with a
+       controlled-source ``.ac`` of T_v in the old and new forms. Then vloop
+       at tt, IL 0 and 5 mA, both CL, for at least 40 dB of DC gain and a
+       printed ``pm_deg``, and dc at tt for VOUT within a few mV of 1.2 V.
+   * - R2
+     - The current-loop gain does not follow the load, because M5 only
+       charges a gate and the mirror bias is the same at every load.
+     - blocker
+     - At IL = 0 and 300 pF the output pole is at 29 to 50 kHz and the
+       crossover at 1.4 to 2.6 MHz with F1 F2 = 50, for 2 to 33 degrees. At
+       5 mA and 50 pF the mirror-1 pole at 17 to 73 MHz lies below the 90 to
+       148 MHz crossover, for 3 to 12 degrees.
+     - Both mirrors idle below their RA and RB thresholds at rest (as in the
+       thesis Compact and Scalable Capacitorless Linear Voltage Regulator,
+       section 3.6.3), with an A-to-P gain well below 1. The loop then crosses
+       with 45 degrees or more at IL = 0 and 300 pF, and the step is carried
+       by the large-signal turn-on.
+     - Not built yet: sizing code (later step: sizing issue), with the
+       margins at both points, the mirror poles and the turn-on. Then iloop
+       on the schematic at tt, ss_cold and ff_hot at both points.
+   * - R3
+     - The loop probes cannot be placed in the extracted cell.
+     - blocker
+     - ``signoff run``, vloop and iloop, every item. Sign-off simulates its
+       own flat extraction, and a deck cannot cut an inner metal net to insert
+       a series source.
+     - A core cell ``verdrop_ldo_core`` with sense pins VSENSE and ISENSE,
+       which the top cell ``verdrop_ldo`` joins to VOUT by metal. The loop
+       benches use the core (the architecture, section Cells and sense pins).
+     - Not built yet: compiler step, the core cell with sense pins. Then
+       vloop and iloop on the extracted core (no ``--schematic``), printing
+       ``pm_deg`` at all five corners.
+   * - R4
+     - A probe at node A measures both loops.
+     - major
+     - tt, IL 0 and 5 mA. A break on the shared forward path returns
+       T_I (1 + beta Gm_EA / g_s), which is 4 to 7 dB above the current loop,
+       with a unity-gain frequency 1.3 to 2.3 times too high.
+     - The current loop is broken between VOUT and ISENSE, the one branch
+       that no other loop uses (the architecture, section Loops and probes).
+     - Not built yet: sizing code (later step: sizing issue), then iloop at
+       the ISENSE break. The unity-gain ratio must lie within 0.5 to 2 and
+       the margin within 15 degrees at every corner.
+   * - R5
+     - Halving the pass fingers is not caught.
+     - blocker
+     - half_pass_fingers on an 80-finger array at 1.6 V and 5 mA. The 40
+       fingers left need P at 1.48 V at most, within the 0.1 V that M5 needs,
+       so VOUT holds at 1.2 V at every corner.
+     - The pass array is sized for least area against the vout row, about 40
+       fingers. Half of it needs P at 1.63 V at fs and 125 C even for
+       VOUT = 1.14 V, so it fails there (about 1.11 V with P at 1.58 V).
+     - Not built yet: primitives step (pass array) and the
+       half_pass_fingers fault. The dc bench at fs_hot, 1.6 V and 5 mA must
+       pass on the clean copy and fail on the patched one.
+   * - R6
+     - The MIM load follows the capacitor corner.
+     - major
+     - "50p" is 56.1 pF at ss_cold and sf_cold, and "300p" is 265 pF at
+       ff_hot and fs_hot. This eases the step rows at the slow cold corners
+       and the margins at the hot ones.
+     - The unit size of the load array is computed from ``sw_cap_mim_ca``
+       and ``sw_cap_mim_dw`` at the running corner, so the load equals
+       ``cload`` (the architecture, section Benches).
+     - Not built yet: primitives step, the MIM load test at each corner
+       (a one-point ``.ac`` that fails beyond 1% of ``cload``).
+   * - R7
+     - A shorted RA is caught only by a voided run.
+     - major
+     - short_ra, iloop, any corner. With no crossing the 0 dB measure fails,
+       the phase measure built on it fails too, and sign-off voids the run,
+       which is not a catch.
+     - ``ugf_hz`` and ``pm_deg`` are in the loop benches' ``may_fail`` and no
+       other line uses them. The break is placed where no fault holds one
+       side of the probe at zero.
+     - Not built yet: the short_ra fault once RA and iloop exist. A clean
+       log with iloop_pm missed counts as caught.
+   * - R8
+     - The Iq budget left out the standing mirror current and the resistor
+       corner.
+     - blocker
+     - ff_hot and fs_hot, IL = 0. A rest current of 0.2 uA at A with
+       F1 F2 = 50 puts 10 uA in M5, and currents set by VREF/R rise by 1.18
+       at low resistance. Iq comes to 20.8 to 22.2 uA against the 20 uA bar.
+     - The mirrors idle at rest (under 1 uA in M5), the budget carries the
+       1.18 factor, and M5 is kept small enough that its leakage at fs and
+       125 C fits (the architecture, section Headroom and budgets).
+     - Not built yet: sizing code (later step: sizing issue), then dc at
+       ff_hot and fs_hot, IL = 0, VIN 1.6 and 2.0 V.
+   * - R9
+     - The undershoot budget used the cold gate swing.
+     - major
+     - ff_hot and fs_hot, 1.6 V, 50 pF. P must rise 0.51 V, not 0.3 V. At
+       10 mV/ns the undershoot is 123 mV with no delay and 155 mV with 5 ns
+       of delay.
+     - The budget asks for at least 15 mV/ns at P within 5 ns, from the
+       sensor's full swing times F1 F2 (the architecture, section Headroom
+       and budgets).
+     - Not built yet: sizing code (later step: sizing issue) with its
+       quasi-static integration, then step at ff_hot and fs_hot, 1.6 V and
+       50 pF.
+   * - R10
+     - An idle M5 leaks at fs and 125 C.
+     - minor
+     - The threshold of pfet_01v8_lvt is near 0 V there, so a 7 um M5 at
+       VSG = 0 carries 6.6 uA into P.
+     - The width and length of M5 are chosen so that its leakage fits the
+       1 uA line of the mirrors.
+     - Not built yet: dc bench at fs_hot, IL = 0, with Iq split by branch
+       (later step).
+   * - R11
+     - CI time on two cores is tight.
+     - minor
+     - About 525 ngspice runs with 4 to 6 s of model loading each take 16 to
+       27 minutes before any simulation. Not shown to fail.
+     - Transients of about 10 s each, the time of every CI stage printed,
+       and faster decks when CI grows, never fewer rows (the architecture,
+       section Sign-off and CI).
+     - In place now: ``.ci/run`` prints the time of every stage. The budget
+       of 60 minutes on two cores is tracked as benches are added.
+
+Second review
+-------------
+
+The three cases of the second review were found by reading the plan and the
+specification. None of them could be simulated, because the regulator and its
+benches do not exist yet. The fix column therefore gives the rule that the
+later part must follow, and each case stays under the pending rows named in
+the last column until that part is built.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 15 8 28 24 20
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - A load step soon after a load release finds the pass gate at ground,
+       and VOUT collapses.
+     - blocker
+     - CL = 50 pF, load falls from 5 to 0 mA. While VOUT is high, MS3
+       discharges P and nothing stops it at the no-load level near 0.9 V.
+       With k near 1, about 12 mV of recovery empties the 0.45 pF at P. When
+       the load returns to 5 mA (as repeated SRAM precharge pulses do), P
+       needs 13 ns at 30 uA (67 mV/ns) to reach 0.9 V, plus 5 ns of turn-on.
+       The ramp has taken 8.5 pC by then, a dip of about 170 mV against the
+       120 mV bar. At the planned minimum of 15 mV/ns VOUT collapses. A bench
+       with one settled rising edge passes.
+     - P must be clamped just below its lowest no-load level without being
+       tied to VOUT. The step bench repeats the 0 to 5 mA edge at several
+       short delays after a 5 to 0 mA release and reports the worst
+       undershoot.
+     - Not built yet. Stays under ``ldo:spec:undershoot`` and
+       ``ldo:spec:overshoot``.
+   * - S2
+     - VOUT can oscillate without end after a load step while every row
+       passes.
+     - major
+     - IL = 0, CL = 300 pF, after a 5 to 0 mA step. MS3 has pulled P low and
+       VOUT drifts below its target. At rest the A-to-P gain is well below 1,
+       so P hardly moves until a dip of tens of mV turns both mirrors on, and
+       the gain is then about 50. With the output pole at 30 to 50 kHz and a
+       second pole at P the loop has almost no margin there, so P overshoots,
+       MP lifts VOUT, MS3 empties P again and the cycle can repeat. The
+       margin rows linearise only the rest point and step prints two peaks,
+       so a lasting 50 mV oscillation meets them all.
+     - The step bench runs several recovery periods after each edge and
+       prints no undershoot or overshoot figure unless VOUT has settled to
+       its DC value within a stated band. The sizing model gets this
+       large-signal case.
+     - Not built yet. Stays under ``ldo:spec:undershoot`` and
+       ``ldo:spec:overshoot``.
+   * - S3
+     - The current-loop phase margin can be read at the wrong 0 dB crossing
+       and always pass.
+     - major
+     - The iloop probe breaks ISENSE while VSENSE stays joined to VOUT, so
+       the outer loop is closed and the measured gain is about
+       Ti / (1 + A beta Ti), where A is the EA gain. With Ti = 10 and
+       A beta = 100 at DC it is 0.01 (-40 dB). It rises as A falls, crosses
+       0 dB upward near A beta = 1 with about +85 degrees, and crosses
+       downward later at the true unity-gain frequency. A plain ngspice
+       ``meas ... when`` returns the first crossing, so the row reads far
+       above 45 degrees even when the falling crossing has 10 degrees.
+     - ``ugf_hz`` and ``pm_deg`` are defined, in the benches and in the
+       sizing model, at the last falling 0 dB crossing with continuous
+       (unwrapped) phase. This is tested on a known response with both a
+       rising and a falling crossing.
+     - Not built yet. Stays under ``ldo:spec:iloop_pm`` and
+       ``open:sizing:prediction``.
+
+Status
+------
+
+The cases in both tables were taken from reading the plan. No simulation of
+the regulator was run for them, because the regulator does not exist yet. Each
+later issue that builds a part named in the last column fills in its test name
+in the matching row.

@@ -1,0 +1,1 @@
+"""Layout rules that extraction cannot see: closed guard rings and row dummies."""

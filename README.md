@@ -1,0 +1,47 @@
+# Verdrop
+
+Verdrop is a Python library of SKY130 layout primitives and an array compiler. Its first block is a capacitorless regulator with a native NMOS pass array (VIN 1.6 to 2.0 V, VOUT 1.2 V, 0 to 5 mA, CL 50 to 300 pF), built for least area. A 6T SRAM array fed by that rail follows.
+
+Every primitive is a generator that writes the GDS and the SPICE subcircuit of a cell from one set of parameters. The cells built so far are the unit-cell current mirrors of the regulator's current amplifier, each inside its guard rings.
+
+| Cell | Devices | Ports |
+|---|---|---|
+| `verdrop_nmirror_8` | nfet_01v8_lvt, 1 diode unit and 8 output units of 1.0/1.0 um, two dummies | IN, OUT, VSS |
+| `verdrop_pmirror_8` | pfet_01v8_lvt, 1 diode unit and 8 output units of 2.0/1.0 um, two dummies | IN, OUT, VIN, VSS |
+
+The unit sizes are argued in `doc/mirrors.md`, and the findings of the design reviews are in `doc/design_review.rst`.
+
+## Getting started
+
+You need the tools of the chip machine on PATH (ngspice, Magic, Netgen, KLayout), the sky130A kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which the project needs and does not ship. On a fresh machine, run:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+export PATH=$PWD/.venv/bin:$PATH
+make          # build every layout and netlist from source, check rings and dummies, run signoff
+make test     # the same build, the tests, then the same sign-off
+```
+
+`make` runs `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the project is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`, the one list of figures not yet met and of rows, cells and faults not yet built. `.ci/run` does all of the above on a clean clone with an empty HOME, prints `signoff/pending` and `tests/misses.md`, and prints the time of every stage.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make layouts` | writes `build/gds/*.gds` and `build/spice/*.spice` |
+| `make views` | copies the fresh netlists over the committed ones in `designs/primitives/` |
+| `make rules` | runs the ring and dummy check, `python3 -m verdrop.rules`, on every GDS |
+| `make test` | pytest, the rule check and the sign-off |
+| `make characterise` | mirror gain and leakage at the five corners, outside CI |
+
+## Layout rule script
+
+Extraction cannot see a guard ring or a dummy, so `python3 -m verdrop.rules FILE.gds ...` checks them on the GDS. Every transistor must lie inside a closed tap ring of its body type (p-tap for NMOS, n-tap for PMOS), every n-well inside a closed p-tap ring, and each ring must be closed in tap, li and met1 with licon and mcon on all four sides. The first and last gate of every diffusion row must be a dummy whose gate, source and drain are one net, tied to a tap. The command prints each fault with its cell and place, and exits with 1 on a fault and on a missing, unreadable or empty GDS.
+
+## Planted faults
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| `open_ring` | `tests/faults/open_ring.patch` drops one segment of every guard ring | `make rules` |
+
+Signoff plants each fault in a copy of the project and checks that the named command fails.
