@@ -58,6 +58,25 @@ def characterise(spec, corner, netlist, workdir):
     return run(deck(spec, corner, netlist), workdir, figure_names())
 
 
+def pfet_leakage(corner, length, workdir):
+    """Leakage of one 1 um pfet_01v8_lvt at VSG = 0 and VSD = 0.6 V, in nA."""
+    vdd = corner["vdd"]
+    text = f"""* pfet_01v8_lvt leakage at L = {length} um, {corner['name']}
+.lib {model_library()} {corner['process']}
+.temp {corner['temp']}
+vs s 0 {vdd}
+vd d 0 {vdd - OUT_DROP}
+x1 d s s s sky130_fd_pr__pfet_01v8_lvt w=1 l={length}
+.control
+op
+let leak_na = i(vd)*1e9
+print leak_na
+.endc
+.end
+"""
+    return run(text, workdir, ["leak_na"])["leak_na"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Mirror gain and leakage at every corner.")
     parser.add_argument("--spice", default="build/spice", type=Path)
@@ -73,6 +92,13 @@ def main(argv=None):
                 values = characterise(spec, corner, netlist, args.out / spec.name / name)
                 table.append(f"| {spec.name} | {name} | {values['gain_100n']:.2f} | {values['gain_1u']:.2f} "
                              f"| {values['gain_4u']:.2f} | {values['vdiode_4u']:.3f} | {values['leak_na']:.1f} |")
+        table += ["", "| Corner | pfet_01v8_lvt leakage per um, L = 0.35 um | L = 1.0 um |", "|---|---|---|"]
+        for name in ("ff_hot", "fs_hot"):
+            corner = corners()[name]
+            print(f"simulating one pfet_01v8_lvt at {name}", flush=True)
+            short = pfet_leakage(corner, 0.35, args.out / "pfet" / f"{name}_short")
+            long = pfet_leakage(corner, 1.0, args.out / "pfet" / f"{name}_long")
+            table.append(f"| {name} | {short:.1f} nA | {long:.1f} nA |")
     except SimulationError as error:
         print(f"error: {error}")
         return 1
