@@ -2,7 +2,7 @@ Design review
 =============
 
 This table holds the findings of the review of the regulator plan (Design
-review of the regulator plan) and the three cases of a second review (issue 7).
+review of the regulator plan) and the three cases of a second review of the plan.
 Each row gives the finding, its severity, the failing case with its numbers,
 the fix taken in the plan or the reason for none, and the test or run that
 covers it. Before you change the plan, look up the rows it touches here and
@@ -43,7 +43,7 @@ benches do not exist yet, so nearly every row is covered by a later step.
      - Nested loops. The EA drives the sensor gate G from a high-impedance
        node with its own dominant pole, and A gets a fixed bias IA0 (the
        architecture, section Topology).
-     - Not built yet: sizing code (later step: sizing issue), with a
+     - Not built yet: the sizing code (a later step), with a
        controlled-source ``.ac`` of T_v in the old and new forms. Then vloop
        at tt, IL 0 and 5 mA, both CL, for at least 40 dB of DC gain and a
        printed ``pm_deg``, and dc at tt for VOUT within a few mV of 1.2 V.
@@ -60,7 +60,7 @@ benches do not exist yet, so nearly every row is covered by a later step.
        section 3.6.3), with an A-to-P gain well below 1. The loop then crosses
        with 45 degrees or more at IL = 0 and 300 pF, and the step is carried
        by the large-signal turn-on.
-     - Not built yet: sizing code (later step: sizing issue), with the
+     - Not built yet: the sizing code (a later step), with the
        margins at both points, the mirror poles and the turn-on. Then iloop
        on the schematic at tt, ss_cold and ff_hot at both points.
    * - R3
@@ -83,7 +83,7 @@ benches do not exist yet, so nearly every row is covered by a later step.
        with a unity-gain frequency 1.3 to 2.3 times too high.
      - The current loop is broken between VOUT and ISENSE, the one branch
        that no other loop uses (the architecture, section Loops and probes).
-     - Not built yet: sizing code (later step: sizing issue), then iloop at
+     - Not built yet: the sizing code (a later step), then iloop at
        the ISENSE break. The unity-gain ratio must lie within 0.5 to 2 and
        the margin within 15 degrees at every corner.
    * - R5
@@ -130,7 +130,7 @@ benches do not exist yet, so nearly every row is covered by a later step.
      - The mirrors idle at rest (under 1 uA in M5), the budget carries the
        1.18 factor, and M5 is kept small enough that its leakage at fs and
        125 C fits (the architecture, section Headroom and budgets).
-     - Not built yet: sizing code (later step: sizing issue), then dc at
+     - Not built yet: the sizing code (a later step), then dc at
        ff_hot and fs_hot, IL = 0, VIN 1.6 and 2.0 V.
    * - R9
      - The undershoot budget used the cold gate swing.
@@ -141,7 +141,7 @@ benches do not exist yet, so nearly every row is covered by a later step.
      - The budget asks for at least 15 mV/ns at P within 5 ns, from the
        sensor's full swing times F1 F2 (the architecture, section Headroom
        and budgets).
-     - Not built yet: sizing code (later step: sizing issue) with its
+     - Not built yet: the sizing code (a later step) with its
        quasi-static integration, then step at ff_hot and fs_hot, 1.6 V and
        50 pF.
    * - R10
@@ -243,5 +243,5 @@ Status
 
 The cases in both tables were taken from reading the plan. No simulation of
 the regulator was run for them, because the regulator does not exist yet. Each
-later issue that builds a part named in the last column fills in its test name
+later step that builds a part named in the last column fills in its test name
 in the matching row.
