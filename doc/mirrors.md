@@ -51,4 +51,4 @@ Two figures are checked in `make test` against a second calculation. `test_gain_
 
 ## Sign-off
 
-`signoff run signoff/ldo.toml` passes drc, lvs and pex on both cells (run on commit 0b1e7f3). Their areas are 106.06 um2 (NMOS) and 187.96 um2 (PMOS), against the 1,500 um2 that the area budget gives both mirrors with their rings.
+`signoff run signoff/ldo.toml`, as `.ci/run` ran it on a clean clone of commit 4b1cfcd, passes drc, lvs and pex on both cells. Their areas are 106.06 um2 (NMOS) and 187.96 um2 (PMOS), against the 1,500 um2 that the area budget gives both mirrors with their rings.
