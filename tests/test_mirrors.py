@@ -52,8 +52,18 @@ def test_bad_parameters_fail(device, w, l, n, message):
         netlist(MirrorSpec("bad", device, w, l, n))
 
 
-def test_pfet_at_shortest_length_is_accepted():
-    assert "l=0.35" in netlist(MirrorSpec("edge", "pfet_01v8_lvt", 2.0, 0.35, 8))
+@pytest.mark.parametrize("device, w, l, text", [
+    ("pfet_01v8_lvt", 2.0, 0.35, "l=0.35"),
+    ("nfet_01v8_lvt", 0.84, 1.0, "w=0.42"),
+    ("nfet_01v8_lvt", 1.0, 0.33, "l=0.33"),
+])
+def test_sizes_at_their_limits_are_accepted(device, w, l, text):
+    assert text in netlist(MirrorSpec("edge", device, w, l, 8))
+
+
+def test_gate_too_short_for_its_contact_fails():
+    with pytest.raises(ValueError, match="too short for a gate contact"):
+        netlist(MirrorSpec("short", "nfet_01v8_lvt", 1.0, 0.32, 8))
 
 
 def test_figures_parse():

@@ -7,8 +7,8 @@ import klayout.db as kdb
 import pytest
 
 from tests.layouts import fresh, remove, save, shapes
-from verdrop.layout import DBU, LAYERS
-from verdrop.primitives.rings import RING_WIDTH
+from verdrop.layout import DBU, LAYERS, Drawing
+from verdrop.primitives.rings import RING_WIDTH, ptap_ring
 from verdrop.rules.check import LayoutError, check_file
 
 
@@ -97,6 +97,20 @@ def test_ring_with_one_contact_on_a_side_passes(tmp_path):
     print(f"removed {removed} contacts, {len(left)} left on the side")
     assert len(left) == 1
     assert check(layout, tmp_path) == []
+
+
+@pytest.mark.parametrize("cut", ["licon", "none"])
+def test_ring_around_no_device_is_checked(cut, tmp_path):
+    layout, cell = fresh("n")
+    drawing = Drawing.__new__(Drawing)
+    drawing.layout, drawing.cell = layout, cell
+    drawing.index = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
+    x1, y1, x2, y2 = 40.0, 0.0, 44.0, 4.0
+    ptap_ring(drawing, x1, y1, x2, y2)
+    if cut == "licon":
+        assert remove(layout, cell, "licon", inside=(x2 - 0.001, y1 - 0.001, x2 + 0.6, y2 + 0.001)) > 1
+    findings = check(layout, tmp_path)
+    assert rules_of(findings) == (["ring.ptap.licon"] if cut == "licon" else [])
 
 
 def test_pmos_inner_ring_open_fails(tmp_path):

@@ -96,8 +96,6 @@ def _gap(region, box):
 class CellCheck:
     """Rings and dummies of one top cell."""
 
-    RING_LAYERS = ("tap", "li", "met1")
-
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
@@ -147,6 +145,16 @@ class CellCheck:
             elif ring not in seen:
                 seen.append(ring)
                 self.check_ring_levels("ptap", ring, well.bbox())
+
+        # check every other closed ring too, even one around no device
+        for kind in ("ptap", "ntap"):
+            for ring in self.taps(kind).each():
+                if ring.holes() and ring not in seen:
+                    seen.append(ring)
+                    hole = kdb.Region()
+                    for polygon in _holes(ring):
+                        hole.insert(polygon)
+                    self.check_ring_levels(kind, ring, hole.bbox().enlarged(-1, -1))
 
     def check_ring_levels(self, kind, ring, inside):
         """A closed tap ring must also be closed in li and met1 and contacted on every side."""
