@@ -1,8 +1,9 @@
 Design review
 =============
 
-This table holds the findings of the review of the regulator plan (Design
-review of the regulator plan) and the three cases of a second review of the plan.
+These tables hold the findings of the review of the regulator plan (Design
+review of the regulator plan), the three cases of a second review of the plan
+and the three findings of the review of the gate floor.
 Each row gives the finding, its severity, the failing case with its numbers,
 the fix taken in the plan or the reason for none, and the test or run that
 covers it. Before you change the plan, look up the rows it touches here and
@@ -238,10 +239,77 @@ the last column until that part is built.
      - Not built yet. Stays under ``ldo:spec:iloop_pm`` and
        ``open:sizing:prediction``.
 
+Review of the gate floor
+------------------------
+
+The gate floor, the step train, the rule of the last falling crossing and the
+rc extraction of the regulator cells were added to the plan for S1 to S3. A
+reviewer read the change with the requirements, reproduced the no-load gate
+levels and the offset of a two-diode stack on the kit's models, and ran a
+large-signal deck of the pass array with a simplified current amplifier (M5
+drive proportional to the dip). The numbers below are that reviewer's. The
+floor, its bench and the step train are not built in this project yet.
+
+.. list-table:: Findings of the review of the gate floor
+   :header-rows: 1
+   :widths: 5 15 8 28 24 20
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - The turn-on current of the current amplifier is capped by its input
+       idle current above the rest current of the sensor, not by the
+       sensor's swing, so F1 F2 (IA0 - I_TH,A) must reach the gate charge
+       current at 125 C.
+     - major
+     - M2 receives at most IA0, so M5 gives at most F1 F2 IA0 = 15 uA at
+       IA0 = 0.3 uA (13 uA at the high resistor corners). With a sensor rest
+       current of 0.7 uA, MS2 holds A at ground at rest and the current loop
+       has no gain at IL = 0. An edge from a floor 0.525 V below the no-load
+       level at ss_cold, 1.6 V and 50 pF dips 123 mV at 15 uA and 140 mV at
+       13 uA.
+     - IA0 of about 0.8 uA, above the rest current of the sensor, so the
+       turn-on ceiling F1 F2 (IA0 - I_TH,A) is near 50 uA. The quiescent
+       budget becomes 8.3 uA nominal and 9.35 uA at the low resistor corner.
+     - Not built yet: the sizing code prints F1 F2 (IA0 - I_TH,A) and the
+       dead band at every corner. Then iloop at IL = 0 with a crossing, and
+       the step train at ss_cold and sf_cold, 1.6 V and 50 pF.
+   * - G2
+     - The charge worked for S1 left out the turn-on time.
+     - minor
+     - Q = (dI/dt) t^2 / 2 is 4.2 pC after 13 ns. The 8.5 pC of S1 needs the
+       5 ns of turn-on as well. From P = 0 at 30 uA the full swing dips
+       155 mV (ff_hot) to 257 mV (ss_cold).
+     - The plan states the formula, the 18 ns and the deck's full-swing
+       figures (the architecture, section Gate floor and repeated steps).
+     - Not built yet: the edge from the floor in the sizing code, with the
+       same integral, held against the step bench.
+   * - G3
+     - The step paragraph could not be followed for the releases before the
+       re-steps, and did not say where an undershoot is measured from.
+     - minor
+     - At IL = 0 and 300 pF a 50 mV overshoot drains in about 5 us through
+       the divider and the sensor alone. Waiting several recovery periods
+       after every edge would push every re-step past the S1 window or leave
+       the releases unchecked. An undershoot taken from VOUT just before the
+       edge differs from one taken from the DC value by up to 120 mV.
+     - The edge train is a table in the deck. Settling is checked after the
+       first release, every re-step and the last release. Undershoot and
+       overshoot are measured from the DC value for the load before the
+       edge, the settling wait is never shortened for CI time, and the
+       planted fault no_gate_floor must fail ``spec:undershoot``.
+     - Not built yet: the step bench, and the no_gate_floor fault added with
+       the floor. Stays under ``ldo:spec:undershoot`` and
+       ``open:ldo:fault/no_gate_floor``.
+
 Status
 ------
 
-The cases in both tables were taken from reading the plan. No simulation of
-the regulator was run for them, because the regulator does not exist yet. Each
-later step that builds a part named in the last column fills in its test name
-in the matching row.
+The cases in all three tables were taken from reading the plan and from the
+reviewers' own decks. No simulation of the regulator was run for them,
+because the regulator does not exist yet. Each later step that builds a part
+named in the last column fills in its test name in the matching row.

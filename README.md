@@ -13,16 +13,16 @@ The unit sizes are argued in `doc/mirrors.md`, and the findings of the design re
 
 ## Getting started
 
-You need the tools of the chip machine on PATH (ngspice, Magic, Netgen, KLayout), the sky130A kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which the project needs and does not ship. On a fresh machine, run:
+You need ngspice, Magic, Netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, Python 3.11 as `python3`, and `signoff`, the sign-off command that the project needs and does not ship.
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
-export PATH=$PWD/.venv/bin:$PATH
-make          # build every layout and netlist from source, check rings and dummies, run signoff
-make test     # the same build, the tests, then the same sign-off
+make          # build every layout and netlist, check rings and dummies, run the sign-off
+make test     # the same, with the tests
 ```
 
-`make` runs `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the project is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`, the one list of figures not yet met and of rows, cells and faults not yet built. `.ci/run` does all of the above on a clean clone with an empty HOME, prints `signoff/pending` and `tests/misses.md`, and prints the time of every stage.
+Only a last line of SIGNOFF PASS means the project is signed off.
+
+The first run makes `.venv` from `pyproject.toml` and installs the Python packages there, and later runs reuse it until `pyproject.toml` changes. A missing tool or kit stops the build at once with one line that names it, such as `error: ngspice is not on PATH`. SIGNOFF OPEN means that every failure is on `signoff/pending`, the one list of figures not yet met and of rows, cells and faults not yet built. `.ci/run` installs the system packages it uses and runs `make test` on a clean clone with an empty HOME, prints `signoff/pending` and `tests/misses.md`, and prints the time of every stage.
 
 ## Make targets
 
@@ -30,8 +30,9 @@ make test     # the same build, the tests, then the same sign-off
 |---|---|
 | `make layouts` | writes `build/gds/*.gds` and `build/spice/*.spice` |
 | `make views` | copies the fresh netlists over the committed ones in `designs/primitives/` |
-| `make rules` | runs the ring and dummy check, `python3 -m verdrop.rules`, on every GDS |
-| `make test` | pytest, the rule check and the sign-off |
+| `make rules` | runs the ring and dummy check, `python -m verdrop.rules`, on every GDS |
+| `make test` | the layouts, pytest, the rule check and the sign-off |
+| `make venv` | makes `.venv` from `pyproject.toml`, only when that file has changed |
 | `make characterise` | mirror gain and leakage at the five corners, outside CI |
 
 ## Layout rule script
