@@ -1,0 +1,1 @@
+"""Sizing code of the regulator: the thesis equations, the folded model and their ngspice checks."""

@@ -1,0 +1,7 @@
+# Sizing command line
+
+import sys
+
+from verdrop.sizing.proposal import main
+
+sys.exit(main())
