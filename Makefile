@@ -9,10 +9,11 @@ export PYTHONPATH := $(CURDIR)
 
 GDS_DIR := build/gds
 SPICE_DIR := build/spice
+SIZING_DIR := build/sizing
 
-.PHONY: all env venv layouts views rules test pytest signoff characterise clean
+.PHONY: all env venv layouts sizing views rules test pytest signoff characterise clean
 
-all: layouts rules signoff
+all: layouts sizing rules signoff
 
 # stop at once on a missing tool or kit
 env:
@@ -32,23 +33,31 @@ venv: $(STAMP)
 layouts: $(STAMP)
 	$(PYTHON) -m verdrop.build --gds $(GDS_DIR) --spice $(SPICE_DIR)
 
-# refresh the committed netlists from a fresh build
-views: layouts
+# sweep the device fingers at every corner and write the sizing file
+sizing: $(STAMP)
+	$(PYTHON) -m verdrop.sizing.devices --out $(SIZING_DIR)/op
+	$(PYTHON) -m verdrop.sizing --op $(SIZING_DIR)/op --out $(SIZING_DIR)
+
+# refresh the committed netlists and sizing file from a fresh build
+views: layouts sizing
 	cp $(SPICE_DIR)/*.spice designs/primitives/
+	cp $(SIZING_DIR)/sizing.toml designs/ldo/sizing.toml
 
 rules: layouts
 	$(PYTHON) -m verdrop.rules $(GDS_DIR)/*.gds
 
-pytest: $(STAMP)
-	$(PYTHON) -m pytest -v tests
+pytest: $(STAMP) sizing
+	$(PYTHON) -m pytest -v -s tests
 
-test: layouts pytest rules signoff
+test: layouts sizing pytest rules signoff
 
-signoff: layouts
+signoff: layouts sizing
 	$(SIGNOFF) run signoff/ldo.toml
 
-characterise: layouts
+characterise: layouts sizing
 	$(PYTHON) -m verdrop.mirrors --spice $(SPICE_DIR)
+	$(PYTHON) -m verdrop.sizing --op $(SIZING_DIR)/op --out $(SIZING_DIR) --figures
+	$(PYTHON) -m verdrop.sizing.facts
 
 clean:
 	rm -rf build

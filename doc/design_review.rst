@@ -17,11 +17,13 @@ numbers in the failing cases are the reviewers' own, worked by hand and with
 short op, dc and single-device ac decks, because no transient or loop bench of
 the regulator exists yet.
 
-At the time of writing, only the guard ring generators, the unit-cell mirror
+At the time of writing, the guard ring generators, the unit-cell mirror
 generator (``verdrop_nmirror_8`` and ``verdrop_pmirror_8``, each with one diode
-unit and eight output units), the layout rule script and the planted fault
-``open_ring`` are built. The sizing code, the compiler, the regulator and its
-benches do not exist yet, so nearly every row is covered by a later step.
+unit and eight output units), the layout rule script, the planted fault
+``open_ring`` and the sizing code (``verdrop/sizing/``) are built. The compiler,
+the regulator and its benches do not exist yet, so every bench named in the
+last column is a later step. The sizing cases run in ``make test`` and print
+their figures.
 
 .. list-table:: Findings of the review of the regulator plan
    :header-rows: 1
@@ -44,10 +46,11 @@ benches do not exist yet, so nearly every row is covered by a later step.
      - Nested loops. The EA drives the sensor gate G from a high-impedance
        node with its own dominant pole, and A gets a fixed bias IA0 (the
        architecture, section Topology).
-     - Not built yet: the sizing code (a later step), with a
-       controlled-source ``.ac`` of T_v in the old and new forms. Then vloop
-       at tt, IL 0 and 5 mA, both CL, for at least 40 dB of DC gain and a
-       printed ``pm_deg``, and dc at tt for VOUT within a few mV of 1.2 V.
+     - Sizing code:
+       ``tests/test_sizing_folded.py::test_r1_parallel_form_never_reaches_unity_and_nested_form_does``
+       (controlled-source ``.ac`` of T_v in both forms at tt). Not built yet:
+       vloop at tt, IL 0 and 5 mA, both CL, for at least 40 dB of DC gain and
+       a printed ``pm_deg``, and dc at tt for VOUT within a few mV of 1.2 V.
    * - R2
      - The current-loop gain does not follow the load, because M5 only
        charges a gate and the mirror bias is the same at every load.
@@ -61,9 +64,11 @@ benches do not exist yet, so nearly every row is covered by a later step.
        section 3.6.3), with an A-to-P gain well below 1. The loop then crosses
        with 45 degrees or more at IL = 0 and 300 pF, and the step is carried
        by the large-signal turn-on.
-     - Not built yet: the sizing code (a later step), with the
-       margins at both points, the mirror poles and the turn-on. Then iloop
-       on the schematic at tt, ss_cold and ff_hot at both points.
+     - Sizing code: ``tests/test_sizing_review.py::test_r2_current_loop_margin``
+       (both points, five corners, mirror poles in the netlist) and
+       ``tests/test_sizing_review.py::test_r9_undershoot_and_g1_turn_on``
+       (turn-on). Not built yet: iloop on the schematic at tt, ss_cold and
+       ff_hot at both points.
    * - R3
      - The loop probes cannot be placed in the extracted cell.
      - blocker
@@ -84,9 +89,11 @@ benches do not exist yet, so nearly every row is covered by a later step.
        with a unity-gain frequency 1.3 to 2.3 times too high.
      - The current loop is broken between VOUT and ISENSE, the one branch
        that no other loop uses (the architecture, section Loops and probes).
-     - Not built yet: the sizing code (a later step), then iloop at
-       the ISENSE break. The unity-gain ratio must lie within 0.5 to 2 and
-       the margin within 15 degrees at every corner.
+     - Sizing code: ``tests/test_sizing_folded.py::test_r4_node_a_break_sees_both_loops``
+       and ``tests/test_sizing_folded.py::test_r4_isense_break_returns_the_current_loop``.
+       Not built yet: iloop at the ISENSE break, whose unity-gain ratio to the
+       model must lie within 0.5 to 2 and its margin within 15 degrees at
+       every corner.
    * - R5
      - Halving the pass fingers is not caught.
      - blocker
@@ -131,8 +138,9 @@ benches do not exist yet, so nearly every row is covered by a later step.
      - The mirrors idle at rest (under 1 uA in M5), the budget carries the
        1.18 factor, and M5 is kept small enough that its leakage at fs and
        125 C fits (the architecture, section Headroom and budgets).
-     - Not built yet: the sizing code (a later step), then dc at
-       ff_hot and fs_hot, IL = 0, VIN 1.6 and 2.0 V.
+     - Sizing code: ``tests/test_sizing_review.py::test_r8_quiescent_sum``
+       (every corner, with the 1.18 factor). Not built yet: dc at ff_hot and
+       fs_hot, IL = 0, VIN 1.6 and 2.0 V.
    * - R9
      - The undershoot budget used the cold gate swing.
      - major
@@ -142,9 +150,9 @@ benches do not exist yet, so nearly every row is covered by a later step.
      - The budget asks for at least 15 mV/ns at P within 5 ns, from the
        sensor's full swing times F1 F2 (the architecture, section Headroom
        and budgets).
-     - Not built yet: the sizing code (a later step) with its
-       quasi-static integration, then step at ff_hot and fs_hot, 1.6 V and
-       50 pF.
+     - Sizing code: ``tests/test_sizing_review.py::test_r9_undershoot_and_g1_turn_on``
+       and ``tests/test_sizing_review.py::test_r9_integration_against_a_transient``.
+       Not built yet: step at ff_hot and fs_hot, 1.6 V and 50 pF.
    * - R10
      - An idle M5 leaks at fs and 125 C.
      - minor
@@ -236,7 +244,12 @@ the last column until that part is built.
        sizing model, at the last falling 0 dB crossing with continuous
        (unwrapped) phase. This is tested on a known response with both a
        rising and a falling crossing.
-     - Not built yet. Stays under ``ldo:spec:iloop_pm`` and
+     - Sizing code: ``tests/test_sizing_response.py::test_rising_and_falling_crossings_pick_the_falling_one``
+       and ``tests/test_sizing_folded.py::test_s3_margin_as_read_is_a_turn_high_with_the_outer_loop_closed``.
+       The second shows that the phase unwrapped from DC carries one extra
+       turn at IL 0 and 300 pF, so a margin read as it stands is 360 degrees
+       high and must be folded into -180 to 180 degrees. Not built yet: the
+       iloop bench. Stays under ``ldo:spec:iloop_pm`` and
        ``open:sizing:prediction``.
 
 Review of the gate floor

@@ -96,8 +96,8 @@ def elements(v, form="nested", cut=None):
                 Element("RG", ("g", "0"), v["RG"]),
                 Element("CG", ("g", "0"), v["CG"])]
     else:
-        # the first plan: EA current into A, against the sensor's copy
-        out += [Element("Gea", ("0", a_out, "fb", "0"), v["GmEA"])]
+        # the first plan: EA current drawn from A beside the sensor's copy
+        out += [Element("Gea", (a_out, "0", "fb", "0"), v["GmEA"])]
     return [element for element in out if element.value is not None]
 
 
