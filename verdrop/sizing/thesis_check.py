@@ -10,10 +10,10 @@ from verdrop.sizing import response as rsp
 from verdrop.sizing import thesis
 from verdrop.sizing.ac import run_ac, run_pz
 
-# The project's own small-signal point, not the thesis's: the turn-on state of the current amplifier
-# with the sizing proposal's mirror units (1.0/1.0 um nfet_01v8_lvt, 2.0/1.0 um pfet_01v8_lvt,
-# F1 = F2 = 8), 40 native fingers at IL = 20 uA and CL = 300 pF. The figures are rounded from the
-# tt operating-point file written by 'python -m verdrop.sizing.devices'.
+# The project's own small-signal point, not the thesis's: a turn-on state of the current amplifier
+# with F1 = F2 = 8 and 40 native fingers at IL = 20 uA and CL = 300 pF. The values are of the order
+# the tt sweeps of 'python -m verdrop.sizing.devices' give for these devices (0.53 mS for the pass
+# array at 20 uA, for one); they were set by hand and are not read from the sweeps.
 CHECK_POINT = {
     "gm0": 2e-6, "RG": 500e6, "CG": 10e-12, "beta": 0.5,
     "gm1": 0.5e-3, "Req": 60e3, "CL": 300e-12,

@@ -11,6 +11,8 @@ Every primitive is a generator that writes the GDS and the SPICE subcircuit of a
 
 The unit sizes are argued in `doc/mirrors.md`, and the findings of the design reviews are in `doc/design_review.rst`.
 
+The regulator is sized by `verdrop/sizing/`: the Type III equations of the thesis with sympy, a small-signal model of the folded current amplifier solved by lcapy, and device sweeps of the kit's models at every corner. Each expression is checked against ngspice on a controlled-source netlist, and the first proposal is written to `designs/ldo/sizing.toml` for the compiler. `doc/sizing.md` gives the proposal, its reasons and its figures.
+
 ## Getting started
 
 You need ngspice, Magic, Netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, Python 3.11 as `python3`, and `signoff`, the sign-off command that the project needs and does not ship.
@@ -29,11 +31,12 @@ The first run makes `.venv` from `pyproject.toml` and installs the Python packag
 | Target | What it does |
 |---|---|
 | `make layouts` | writes `build/gds/*.gds` and `build/spice/*.spice` |
-| `make views` | copies the fresh netlists over the committed ones in `designs/primitives/` |
+| `make sizing` | sweeps the device fingers at every corner into `build/sizing/op/` and writes `build/sizing/sizing.toml` |
+| `make views` | copies the fresh netlists and sizing file over the committed ones in `designs/` |
 | `make rules` | runs the ring and dummy check, `python -m verdrop.rules`, on every GDS |
-| `make test` | the layouts, pytest, the rule check and the sign-off |
+| `make test` | the layouts, the sizing sweeps, pytest, the rule check and the sign-off |
 | `make venv` | makes `.venv` from `pyproject.toml`, only when that file has changed |
-| `make characterise` | mirror gain and leakage at the five corners, outside CI |
+| `make characterise` | mirror gain and leakage, every loop figure of the sizing proposal and the device-facts table, at the five corners, outside CI |
 
 ## Layout rule script
 

@@ -1,0 +1,101 @@
+# Sizing of the regulator
+
+The regulator is sized from the Type III current-amplifier equations of Compact and Scalable Capacitorless Linear Voltage Regulator (chapter 3 and appendix B.6) and from a small-signal model of the folded current amplifier of the plan. Every expression is held against ngspice on a controlled-source netlist before a sizing decision rests on it. The device values come from sweeps of the kit's models at the five corners of the specification. The first proposal is in `verdrop/sizing/proposal.py`, and `make sizing` writes it to `build/sizing/sizing.toml`, which is committed as `designs/ldo/sizing.toml` for the compiler and held equal to a fresh build by a `[[rebuilt]]` entry.
+
+Unless a figure names another run, it comes from `make test` (the tests named beside it) or from `python -m verdrop.sizing --figures`, both run at commit 9bfe744 on the operating points of `python -m verdrop.sizing.devices`.
+
+## Thesis equations against ngspice
+
+`verdrop/sizing/thesis.py` holds the equations as sympy expressions and `verdrop/sizing/thesis_check.py` compares each with an ngspice `.ac` or `.pz` run of a netlist of G, E and F sources, resistors and capacitors. The check point is a turn-on state with the project's own values (F1 = F2 = 8, 40 native fingers at 20 uA, 300 pF), not the thesis's. Exact forms must agree to 0.05 dB, 0.5 degrees and 1% in poles and crossing. Approximate forms are held to 15% in poles and DC gain, 25% in crossing and 8 degrees in margin, which still fails at a factor of 2 in gain. Each check has a case just past its tolerance that fails, and the loop check also fails on a sign error, a factor of 2 and a swapped mirror-2 pole and zero (`tests/test_sizing_thesis.py`).
+
+| Expression | Thesis | Result at the check point |
+|---|---|---|
+| Current loop gain | B.150 with H_I of 3.25 | within 1e-5 dB and 3e-5 degrees from 1 Hz to 10 GHz, 4 poles within 2e-6 |
+| H_I and its poles and zero | 3.25, 3.13 to 3.15 | P1 and P2 within 6.4%, Z1 exact |
+| Mirror-1 pole | B.131, 3.28 | exact form within 2e-6, 3.28 3.2% low |
+| Mirror-2 pole and zero | 3.35, 3.36 | exact forms within 1e-6, approximations within 5.4% |
+| DC current gain | 3.32, B.154 | 66.33 against 66.33 (exact), 72 with the '1 +' term, 64 without |
+| Crossing and margin | 3.17, 3.37 | 17.6 MHz and 50.9 degrees against 15.7 MHz and 56.8 degrees |
+| 60 degree design | 3.38, 3.39 | 63.6 degrees (3.38), 62.8 degrees (3.39 corrected) |
+| Adaptive bias | 3.71 with 3.7.2 | DC gain within 3e-5 dB at 0.5 to 8 uA, 3.01 dB less per doubling |
+
+Four printed forms are not used as they stand, and the code says why:
+
+- 3.31 prints the mirror-1 bracket as 1 + s(C_A + g_m3) R_A,tot, which adds a capacitance to a conductance. The bracket of B.150, 1 + (s C_A + g_m2) R_A,tot, is used.
+- 3.27 and 3.34 include 1/g_m in R_A,tot and R_B,tot, but B.150 carries g_m2 and g_m4 in its brackets as well. R_A,tot = R_A || r_o2 and R_B,tot = R_B || r_o4 of B.155 and B.156 are used.
+- 3.39 as printed has g_m2 C_A + g_m4 C_B in its denominator. Substituting 3.28 and 3.35 into 3.38 gives g_m2 C_B + g_m4 C_A. As printed it sets a DC gain of 30.7 instead of 52.3 at the check point, for 74.0 degrees instead of 60.
+- 3.28 (g_m2 / C_A) holds at turn-on but not at rest, where M2 idles below its threshold and 1/R_A sets the pole. At g_m2 = 3 nS and R_A = 4 MOhm it is 99% low (`test_mirror1_pole_approximation_fails_at_rest`).
+
+In weak inversion, where the EA of this regulator sits, g_m follows the bias current and not its square root, so the adaptive-bias term of 3.71 leaves A_V = g_m R_G flat instead of lowering it.
+
+## Folded model
+
+`verdrop/sizing/folded.py` writes one element list of the folded amplifier (pass array with g_m, g_mb, g_ds and its capacitances, node P with the lead network, both mirrors with RA and RB, the sensor and its copies MS2 and MS3, the divider and the EA). lcapy solves it in the s domain, and ngspice runs the same list as a netlist. Each break is probed by double injection (a series voltage and a shunt current, combined as T = (T_v T_i - 1) / (T_v + T_i + 2)), so loading is included. The breaks are between VOUT and ISENSE (current loop), between VOUT and VSENSE (voltage loop) and at node A. At tt, IL 0 and 300 pF and at 5 mA and 50 pF, lcapy and ngspice agree within 0.05 dB, 0.5 degrees and 1% of the crossing at all three breaks (`tests/test_sizing_folded.py::test_lcapy_matches_ngspice`).
+
+The review cases that the model answers:
+
+| Case | Figures |
+|---|---|
+| R1 | The first plan's parallel form (EA current summed at A, 10 uS) peaks at -2.1 dB at IL = 0 and 300 pF and at -3.9 dB at 5 mA and 50 pF, with no crossing. The nested form has 51.9 dB of DC gain and crosses at 12.6 kHz with 85.8 degrees. |
+| R4 | With the first plan's EA, the node-A break rises by 1.648, which is 1 + beta Gm_EA / g_s. The ISENSE break with the outer loop closed crosses at 78.7 kHz against 72.5 kHz for the current loop alone at IL = 0 and 300 pF, and at 2.11 MHz against 2.09 MHz at 5 mA and 50 pF. |
+| S3 | With the outer loop closed, the phase unwrapped from DC carries one extra turn through the outer loop's encirclement. At IL = 0 and 300 pF the margin reads 409.2 degrees where the folded value is 49.2 degrees, so a bench that reads it as it stands passes every loop. The model folds the margin into -180 to 180 degrees, and the iloop bench must do the same. |
+
+## Operating points
+
+`python -m verdrop.sizing.devices` sweeps one finger of each device in its gate voltage at each corner, with the corner's supply, temperature and process, and writes `build/sizing/op/<corner>.json`. The model reads currents, g_m, g_ds, g_mb and the gate capacitances from these files. A missing or garbled file, a missing device or field, a value that is not a number and a file of the wrong corner each stop the sizing code with a message that names the file (`tests/test_sizing_devices.py`).
+
+| Sweep | Device | Finger W/L, um | Held |
+|---|---|---|---|
+| native | nfet_03v3_nvt | 5/0.5 | source 1.2 V, drain at VIN, body at VSS |
+| nunit | nfet_01v8_lvt | 0.5/1.0 | VDS 0.5 V |
+| punit | pfet_01v8_lvt | 1.0/1.0 | VSD 0.5 V |
+| punit_svt | pfet_01v8 | 1.0/1.0 | VSD 0.5 V |
+| psense | pfet_01v8_lvt | 1.0/0.5 | source and body at 1.2 V |
+| nlong, plong | nfet_01v8_lvt, pfet_01v8_lvt | 1.0/4.0 | EA output devices |
+
+The device-facts table of the plan is reproduced by `tests/test_device_facts.py` from its own decks (`python -m verdrop.sizing.facts`). Every threshold and every gate voltage of the pass array lies within 5 mV of the plan, for example 1.491 V at fs and -40 C and 1.482 V at ss and -40 C for 40 fingers at 5 mA. The native current of 11 to 18 uA per um at VGS = 0 and 125 C is not reproduced (4.95 to 15.89 uA per um), and both cases are listed in `tests/misses.md`.
+
+## First proposal
+
+| Choice | Value | Reason |
+|---|---|---|
+| Pass array | 40 fingers of 5/0.5 um | the least that keeps P at 1.482 V or less at 5 mA (ss_cold), 0.118 V below VIN = 1.6 V for M5 |
+| Mirror 1 | F1 = 8, units of nfet_01v8_lvt 1.0/1.0 um, RA = 2.0 MOhm | at rest M2 carries 34 to 57 nA and RA the rest of IA0 less the sensor current, and I_TH,A stays below IA0 for the turn-on |
+| Mirror 2 | F2 = 8, units of pfet_01v8 2.0/1.0 um, RB = 1.6 MOhm | see below |
+| IA0 | 0.8 uA nominal | above the sensor's rest current of 0.43 to 0.74 uA at every corner |
+| Sensor | 2 fingers of pfet_01v8_lvt 1.0/0.5 um into 4 fingers of 0.5/1.0 um (MS1, MS2) | g_s of 7.7 uS at tt |
+| Pull-down MS3 | 1/100 of the sensor current | its direct gain into P sets the crossing of the current loop at IL = 0 and 300 pF |
+| Lead network at P | 300 kOhm in series with 5 pF to VSS | a zero below the current-loop crossing at IL = 0 and 300 pF |
+| C_P added | none | P carries 190 to 217 fF of gate, drain and routing capacitance |
+| EA | tail of 0.2 uA, one input finger, C_G = 10 pF | the outer loop crosses at 12 to 13 kHz, at least 5 times below the inner loop |
+| Divider | 1.2 MOhm, beta = 0.5 | 1.0 uA, 1.18 uA at the low resistor corner |
+
+At rest the small-signal gain from A to P is 0.73 to 0.95 (mirror 1 4.3 to 6.2, mirror 2 0.14 to 0.18), so the direct path through MS3 and the mirror path are of one order at the crossing.
+
+The plan names pfet_01v8_lvt for M4 and M5. At fs and 125 C its threshold is near 0 V, so an idle M5 conducts at VSG = 0, and a conducting M5 has a transconductance of its current over n U_T whatever its gate does. With lvt units and nothing to cancel the leakage, MS3 must sink it, which sets the sensor's rest current to 26 uA at ff_hot and 67 uA at fs_hot. A replica that sinks 1.25 times the leakage from P brings Iq back to 5.7 and 6.7 uA, but mirror 2 then keeps a rest gain of 3.7 to 5.2 at the hot corners, and none of the nine lead networks tried (MS3 at 1/100) gave the current loop a positive margin at fs_hot, 1 mA and 300 pF (-47.6 degrees at best). The standard-threshold pfet_01v8 leaks far less there, and it still fits the headroom at 1.6 V, because B = VIN - VSG4 only has to keep M3 saturated. A pfet_01v8 variant of the mirror cell is therefore needed. These lvt figures come from runs of the same model with `mirror2="punit"` and were not kept as tests.
+
+The EA output resistance assumes a gain of 10 over a plain 5-transistor stage (a cascoded output). The EA itself is not designed yet, and the 51 dB of voltage-loop DC gain rests on this figure.
+
+### Figures of the proposal
+
+From `python -m verdrop.sizing --figures`:
+
+| Corner | Sensor rest, uA | Iq, uA | F1 F2 (IA0 - I_TH,A), uA | M5 turn-on, uA | P at rest, V | P at 5 mA, V |
+|---|---|---|---|---|---|---|
+| tt | 0.55 | 4.45 | 34.7 | 28.9 | 0.918 | 1.373 |
+| ss_cold | 0.43 | 3.91 | 28.3 | 22.9 | 1.099 | 1.482 |
+| ff_hot | 0.74 | 5.17 | 43.8 | 37.6 | 0.664 | 1.231 |
+| sf_cold | 0.45 | 3.96 | 30.2 | 24.6 | 0.988 | 1.359 |
+| fs_hot | 0.70 | 5.10 | 41.2 | 35.2 | 0.828 | 1.438 |
+
+The current-loop margin is least at fs_hot, IL = 0 and 300 pF (46.9 degrees at 63.4 kHz) over IL 0, 20 uA, 0.2, 1, 2 and 5 mA and both CL ends. At 5 mA and 50 pF it is 84.5 to 125.7 degrees (`test_r2_current_loop_margin`). The voltage loop has 51.0 dB or more of DC gain and 84.2 degrees or more everywhere. The Iq sum carries the 1.18 factor on every current set by a resistor and stays at or below 5.17 uA (`test_r8_quiescent_sum`).
+
+The quasi-static integration of the 0 to 5 mA step (`verdrop/sizing/largesignal.py`) gives the undershoot at 50 pF for a given slope of P after a given delay. Against an ngspice transient of the 40 kit fingers with the same gate ramp it reads 166.4 mV against 167.6 mV at fs_hot, 10 mV/ns after 5 ns (`test_r9_integration_against_a_transient`). P swings 0.61 V at fs_hot, not the 0.51 V of the plan, and 15 mV/ns after 5 ns gives 123.9 mV there, so 15.6 mV/ns is needed. The proposal's turn-on current charges the 190 to 217 fF at P at 106 to 198 mV/ns (`test_r9_undershoot_and_g1_turn_on`).
+
+## Not modelled yet
+
+- The gate floor, its rest current and dead band, and the edge that starts from it.
+- The overshoot after a release and the recovery at IL = 0 and 300 pF. MS3 at 1/100 of the sensor current pulls P down weakly, so the release is the next case to model.
+- The turn-on delay of the mirrors from rest, which the undershoot figures take as 5 ns.
+- Mismatch, and the capacitor corners of C_G and Cz.
+- The area of the 15 pF of cap_mim_m3_1 in C_G and Cz, which the plan places over the circuit.
