@@ -91,3 +91,23 @@ def test_reading_at_a_sweep_point_returns_it(tt_data):
     point = sweep.at_current(sweep.values["id"][index])
     assert point["vgs"] == pytest.approx(sweep.vgs[index], abs=1e-6)
     assert point["gm"] == pytest.approx(sweep.values["gm"][index], rel=1e-6)
+
+
+def test_sizing_command_stops_on_a_missing_file(tmp_path, capsys):
+    from verdrop.sizing import proposal
+
+    status = proposal.main(["--op", str(tmp_path / "none"), "--out", str(tmp_path / "out"), "--figures"])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 1
+    assert "error: no operating-point file" in printed
+
+
+def test_sizing_command_stops_on_a_garbled_file(tmp_path, capsys):
+    from verdrop.sizing import proposal
+
+    shutil.copy(CASES / "op_garbled.json", tmp_path / "tt.json")
+    status = proposal.main(["--op", str(tmp_path), "--out", str(tmp_path / "out"), "--figures"])
+    printed = capsys.readouterr().out
+    assert status == 1
+    assert "is not readable JSON" in printed

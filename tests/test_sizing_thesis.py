@@ -188,3 +188,29 @@ def test_adaptive_bias_wrong_law_fails(work):
 def test_missing_value_fails():
     with pytest.raises(KeyError, match="gm5"):
         thesis.evaluate(thesis.dc_gain_exact(), {k: v for k, v in VALUES.items() if k != "gm5"})
+
+
+def test_mirror2_pole_just_past_tolerance_fails(work):
+    pole = thesis.evaluate(thesis.pole_p4_exact(), VALUES)
+    result = tc.compare_mirror2(VALUES, work, pole=pole * (1 + 1.2 * TOL["exact_roots"]))
+    result.report()
+    assert not result.passed and result.errors["p4"] > TOL["exact_roots"]
+
+
+def test_design_margin_just_past_tolerance_fails():
+    result = tc.Comparison("60 degree margin at its limit")
+    tc.check(result, "pm_deg", TOL["design_pm"], TOL["design_pm"])
+    assert result.passed
+    tc.check(result, "pm_deg", TOL["design_pm"] * 1.02, TOL["design_pm"])
+    assert not result.passed
+
+
+def test_adaptive_bias_just_past_tolerance_fails(work):
+    # a g_m 1.5% high moves the DC gain by 0.13 dB, past the 0.1 dB allowed
+    def high(gm_ref, rg_ref, bias_ref, bias):
+        gm_value, rg_value = thesis.adaptive_bias(gm_ref, rg_ref, bias_ref, bias)
+        return gm_value * 1.015, rg_value
+
+    result = tc.compare_adaptive_bias(work, law=high)
+    result.report()
+    assert not result.passed and result.errors["dc_db"] > 2 * TOL["exact_db"]

@@ -1,14 +1,5 @@
 # Small-signal model of the folded current amplifier
 
-"""One controlled-source netlist of the regulator, solved by lcapy and run by ngspice.
-
-The pass array MP follows its gate P. The sensor MS (source ISENSE, gate G) feeds the diode MS1,
-whose copies MS2 (1:1, out of node A) and MS3 (1/k, out of P) close the current loop through
-mirror 1 (M2, M3 with RA at A) and mirror 2 (M4, M5 with RB at B). The error amplifier reads the
-divider from VSENSE. In the nested form it drives G. In the parallel form of the first plan its
-output current is summed at A and G is held.
-"""
-
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -38,7 +29,12 @@ class Element:
 
 
 def elements(v, form="nested", cut=None):
-    """Element list; cut names the break whose two sides are kept apart for a probe."""
+    """Element list; cut names the break whose two sides are kept apart for a probe.
+
+    Nodes are vout, isense, vsense, fb (divider tap), g (EA output), sd (sensor drain and MS1),
+    a, b and p. In the nested form the EA drives g; in the parallel form of the first plan its
+    current is drawn from a and the sensor gate is held.
+    """
     missing = [name for name in VALUES if name not in v]
     if missing:
         raise ModelError(f"no value for {', '.join(missing)}")
@@ -160,7 +156,6 @@ def loop_lcapy(v, cut, freq, form="nested"):
 
     items = elements(v, form, cut)
     drive, receive = BREAKS[cut]
-    s = sympy.Symbol("s")
     results = {}
     for injection in ("voltage", "current"):
         lines = lcapy_lines(items)
@@ -174,10 +169,12 @@ def loop_lcapy(v, cut, freq, form="nested"):
         else:
             probe = circuit.Vprobe.I.s.sympy
             expression = -probe / (probe + 1)
-        expression = expression.subs(sympy.Symbol("s", complex=True), s) if s not in expression.free_symbols else expression
-        symbol = [symbol for symbol in expression.free_symbols if symbol.name == "s"]
-        function = sympy.lambdify(symbol, expression, "numpy") if symbol else (lambda x, value=complex(expression): value)
-        results[injection] = np.asarray(function(2j * np.pi * np.asarray(freq)), dtype=complex) * np.ones(len(freq))
+        symbols = [symbol for symbol in expression.free_symbols if symbol.name == "s"]
+        if symbols:
+            values = sympy.lambdify(symbols[0], expression, "numpy")(2j * np.pi * np.asarray(freq))
+        else:
+            values = complex(expression)
+        results[injection] = np.asarray(values, dtype=complex) * np.ones(len(freq))
     return combine(results["voltage"], results["current"])
 
 
