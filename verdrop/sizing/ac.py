@@ -10,7 +10,7 @@ import numpy as np
 from verdrop.spice import SimulationError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ROOT_LINE = re.compile(rf"^\s*(pole\(\d+\)|zero\(\d+\)|all)\s*=\s*(({NUMBER}))\s*,\s*({NUMBER})\s*$")
+ROOT_LINE = re.compile(rf"^\s*(pole\(\d+\)|zero\(\d+\)|all)\s*=\s*({NUMBER})\s*,\s*({NUMBER})\s*$")
 
 
 def ngspice(deck, workdir, timeout=60):
@@ -72,7 +72,7 @@ def run_pz(title, netlist, inputs, outputs, kind, workdir):
         for line in text.splitlines():
             match = ROOT_LINE.match(line)
             if match:
-                roots.append(complex(float(match.group(3)), float(match.group(4))))
+                roots.append(complex(float(match.group(2)), float(match.group(3))))
         found[analysis] = roots
     if not found["pol"]:
         raise SimulationError(f"{workdir}: pz printed no pole")

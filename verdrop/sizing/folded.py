@@ -1,7 +1,6 @@
 # Small-signal model of the folded current amplifier
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 import sympy

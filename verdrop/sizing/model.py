@@ -1,9 +1,6 @@
 # Rest point and small-signal values of the folded regulator
 
-import math
-from dataclasses import dataclass, field, replace
-
-from verdrop.sizing.devices import OperatingPointError
+from dataclasses import dataclass, replace
 
 VOUT = 1.2
 EDGE_S = 100e-9
@@ -43,7 +40,6 @@ class Proposal:
     cg: float = 10e-12
     bias_current: float = 1.0e-6
     floor_reference: float = 0.5e-6
-    notes: dict = field(default_factory=dict)
 
     def at(self, **changes):
         return replace(self, **changes)
@@ -214,11 +210,3 @@ def quiescent(op, proposal, corner):
     }
     lines["total"] = sum(lines.values())
     return lines
-
-
-def check_loaded(op):
-    for name in ("native", "nunit", "punit", "psense", "nlong", "plong"):
-        try:
-            op[name]
-        except KeyError as error:
-            raise OperatingPointError(f"the operating points hold no {name} sweep") from error

@@ -64,17 +64,6 @@ def evaluate(ops, proposal=PROPOSAL, workdir=BUILD / "runs", loads=LOADS, cloads
     return result
 
 
-def worst(result, loop_name, key="pm_wrapped"):
-    """Least figure over corners and points, with where it was found; a missing figure is least."""
-    found = None
-    for name, entry in result.items():
-        for point, figures in entry["loops"].items():
-            value = figures[loop_name].get(key, -math.inf)
-            if found is None or value < found[0]:
-                found = (value, name, point)
-    return found
-
-
 def toml_text(proposal=PROPOSAL):
     """The sizing file the compiler reads; every figure a design choice, none a result."""
     p = proposal
