@@ -128,3 +128,12 @@ print one_na
 
 def test_names_cover_the_table():
     assert set(figure_names()) >= {"gain_100n", "gain_1u", "gain_4u", "vdiode_4u", "leak_na"}
+
+
+@pytest.mark.parametrize("spec", cells.MIRRORS, ids=lambda spec: spec.name)
+def test_threshold_implant_follows_the_device(spec):
+    layout, drawing, _ = build(spec)
+    index = layout.find_layer(*LAYERS["lvtn"])
+    drawn = index is not None and not drawing.cell.shapes(index).is_empty()
+    print(f"{spec.name}: lvtn drawn {drawn}")
+    assert drawn == spec.device.endswith("_lvt")

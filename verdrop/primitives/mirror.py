@@ -8,8 +8,9 @@ from verdrop.layout import RULES, Drawing, cut_column, snap
 from verdrop.primitives import rings
 
 DEVICES = {
-    "nfet_01v8_lvt": {"polarity": "n", "min_w": 0.42, "min_l": 0.15},
-    "pfet_01v8_lvt": {"polarity": "p", "min_w": 0.42, "min_l": 0.35},
+    "nfet_01v8_lvt": {"polarity": "n", "min_w": 0.42, "min_l": 0.15, "lvt": True},
+    "pfet_01v8_lvt": {"polarity": "p", "min_w": 0.42, "min_l": 0.35, "lvt": True},
+    "pfet_01v8": {"polarity": "p", "min_w": 0.42, "min_l": 0.15, "lvt": False},
 }
 
 FINGERS_PER_UNIT = 2
@@ -138,8 +139,9 @@ def draw(layout, spec):
     implant = RULES["implant_enc"]
     drawing.box("nsdm" if spec.polarity == "n" else "psdm",
                 -implant, -implant, diff_right + implant, finger_w + implant)
-    lvt = RULES["lvtn_gate_enc"]
-    drawing.box("lvtn", -lvt, -lvt, diff_right + lvt, finger_w + lvt)
+    if DEVICES[spec.device]["lvt"]:
+        lvt = RULES["lvtn_gate_enc"]
+        drawing.box("lvtn", -lvt, -lvt, diff_right + lvt, finger_w + lvt)
 
     # levels above the diffusion
     gate_licon_y = snap(finger_w + GATE_CONTACT_GAP)
