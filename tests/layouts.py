@@ -17,6 +17,13 @@ def fresh(polarity):
     return layout, drawing.cell
 
 
+def fresh_named(name):
+    """Any cell of the project built in memory, and its top cell."""
+    module, spec = next((m, s) for m, s in cells.generated() if s.name == name)
+    layout, drawing, _ = module.build(spec)
+    return layout, drawing.cell
+
+
 def shapes(layout, cell, layer):
     index = layout.find_layer(*LAYERS[layer])
     return [] if index is None else list(cell.shapes(index).each())

@@ -6,7 +6,8 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from tests.layouts import fresh, remove, save, shapes
+from tests.layouts import fresh, fresh_named, remove, save, shapes
+from verdrop import cells
 from verdrop.layout import DBU, LAYERS, Drawing
 from verdrop.primitives.rings import RING_WIDTH, ptap_ring
 from verdrop.rules.check import LayoutError, check_file
@@ -194,3 +195,66 @@ def test_command_exit_codes(tmp_path):
     result = subprocess.run(command + [str(good), str(bad)], capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 1 and "rules: FAIL" in result.stdout
+
+
+@pytest.mark.parametrize("name", cells.all_cells())
+def test_every_cell_passes(name, tmp_path):
+    layout, _ = fresh_named(name)
+    assert check(layout, tmp_path) == []
+
+
+def _resistor_bars(layout, cell):
+    return sorted(shapes(layout, cell, "poly_res"), key=lambda s: s.bbox().left)
+
+
+def _area(box, pad=0.001):
+    return (box.left * DBU - pad, box.bottom * DBU - pad, box.right * DBU + pad, box.top * DBU + pad)
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_ladder_without_end_dummy_fails(end, tmp_path):
+    layout, cell = fresh_named("verdrop_divider")
+    bars = _resistor_bars(layout, cell)
+    bar = bars[0 if end == "first" else -1].bbox()
+    poly = next(s.bbox() for s in shapes(layout, cell, "poly") if s.bbox().contains(bar.center()))
+    assert remove(layout, cell, "poly", inside=_area(poly)) == 1
+    assert remove(layout, cell, "poly_res", inside=_area(bar)) == 1
+    findings = check(layout, tmp_path)
+    assert rules_of(findings) == ["dummy.resistor"]
+    assert len(findings) == 1 and f"the {end} resistor" in findings[0].message
+
+
+def test_ladder_dummy_with_open_end_fails(tmp_path):
+    layout, cell = fresh_named("verdrop_ra")
+    bar = _resistor_bars(layout, cell)[0].bbox()
+    head = (bar.left * DBU - 0.001, bar.top * DBU, bar.right * DBU + 0.001, bar.top * DBU + 3.0)
+    assert remove(layout, cell, "licon", inside=head) > 0
+    findings = check(layout, tmp_path)
+    assert rules_of(findings) == ["dummy.resistor"] and "the first resistor" in findings[0].message
+
+
+def test_resistor_outside_a_ring_fails(tmp_path):
+    layout, cell = fresh_named("verdrop_rb")
+    side = right_side(tap_ring_box(layout, cell, "outer"))
+    for layer in ("tap", "licon", "li", "mcon", "met1"):
+        remove(layout, cell, layer, inside=side)
+    findings = check(layout, tmp_path)
+    assert "ring.ptap" in rules_of(findings)
+    assert "devices are not inside" in next(f for f in findings if f.rule == "ring.ptap").message
+
+
+def test_capacitor_outside_a_ring_fails(tmp_path):
+    layout, cell = fresh_named("verdrop_mim_load")
+    side = right_side(tap_ring_box(layout, cell, "outer"))
+    for layer in ("tap", "licon", "li", "mcon", "met1"):
+        remove(layout, cell, layer, inside=side)
+    assert "ring.ptap" in rules_of(check(layout, tmp_path))
+
+
+@pytest.mark.parametrize("name", ["verdrop_npair", "verdrop_ppair"])
+def test_pair_without_end_dummy_fails(name, tmp_path):
+    layout, cell = fresh_named(name)
+    box = _dummy_polys(layout, cell)[0]
+    assert remove(layout, cell, "poly", inside=_area(box)) == 1
+    findings = check(layout, tmp_path)
+    assert rules_of(findings) == ["dummy"] and "the first gate" in findings[0].message

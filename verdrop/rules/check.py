@@ -113,17 +113,25 @@ class CellCheck:
         pfet = gate & self.layers["psdm"]
         return list(nfet.each()), list(pfet.each())
 
+    def resistors(self):
+        """Bodies of poly resistors: poly under the resistor marker."""
+        return list((self.layers["poly"] & self.layers["poly_res"]).each())
+
+    def capacitors(self):
+        return list(self.layers["capm"].each())
+
     def taps(self, kind):
         implant = "psdm" if kind == "ptap" else "nsdm"
         return self.layers["tap"] & self.layers[implant]
 
     def check_rings(self):
         nfets, pfets = self.gates()
-        if not nfets and not pfets:
-            self.add("devices", "no transistor found", self.cell.bbox())
+        substrate = nfets + self.resistors() + self.capacitors()
+        if not substrate and not pfets:
+            self.add("devices", "no transistor, resistor or capacitor found", self.cell.bbox())
             return
         seen = []
-        for kind, gates in (("ptap", nfets), ("ntap", pfets)):
+        for kind, gates in (("ptap", substrate), ("ntap", pfets)):
             taps = self.taps(kind)
             open_gaps = {}
             for gate in gates:
@@ -136,7 +144,7 @@ class CellCheck:
                     seen.append(ring)
                     self.check_ring_levels(kind, ring, gate.bbox())
             for gap, count in open_gaps.items():
-                self.add(f"ring.{kind}", f"{count} gates are not inside a closed {kind} ring; gap near", gap)
+                self.add(f"ring.{kind}", f"{count} devices are not inside a closed {kind} ring; gap near", gap)
         for well in self.layers["nwell"].each():
             ring = _enclosing_hole(self.taps("ptap"), well.bbox())
             if ring is None:
@@ -178,6 +186,10 @@ class CellCheck:
                 regions[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
             source_drain = regions["diff"] - regions["poly"]
             l2n.register(source_drain, "source_drain")
+            body_index = self.layout.find_layer(*LAYERS["poly_res"])
+            if body_index is not None:
+                regions["poly"] = regions["poly"] - l2n.make_layer(body_index, "poly_res")
+                l2n.register(regions["poly"], "poly_wire")
             chain = [("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
                      ("met1", "via"), ("via", "met2"), ("tap", "licon")]
             for name in ("poly", "tap", "licon", "li", "mcon", "met1", "via", "met2"):
@@ -196,8 +208,11 @@ class CellCheck:
         net = l2n.probe_net(region, kdb.DPoint(point[0] * DBU, point[1] * DBU))
         return None if net is None else net.cluster_id
 
+    def tap_nets(self):
+        return {self.net_at("tap", (p.bbox().center().x, p.bbox().center().y)) for p in self._tap_samples()}
+
     def is_dummy(self, gate, vertical):
-        """A dummy's gate, source and drain are one net, and that net is a tap's."""
+        """A dummy's source and drain are one net, and its gate is tied to a tap."""
         box = gate.bbox()
         step = 10
         if vertical:
@@ -205,12 +220,21 @@ class CellCheck:
         else:
             sides = [(box.center().x, box.bottom - step), (box.center().x, box.top + step)]
         gate_net = self.net_at("poly", (box.center().x, box.center().y))
-        nets = {gate_net} | {self.net_at("source_drain", point) for point in sides}
-        if None in nets or len(nets) != 1:
+        ends = {self.net_at("source_drain", point) for point in sides}
+        if gate_net is None or None in ends or len(ends) != 1:
             return False
-        tap_nets = {self.net_at("tap", (p.bbox().center().x, p.bbox().center().y))
-                    for p in self._tap_samples()}
-        return gate_net in tap_nets
+        return gate_net in self.tap_nets()
+
+    def is_dummy_resistor(self, body):
+        """A dummy resistor has both ends on one net, and that net is a tap's."""
+        box = body.bbox()
+        step = 10
+        if box.height() >= box.width():
+            ends = [(box.center().x, box.bottom - step), (box.center().x, box.top + step)]
+        else:
+            ends = [(box.left - step, box.center().y), (box.right + step, box.center().y)]
+        nets = {self.net_at("poly", point) for point in ends}
+        return None not in nets and len(nets) == 1 and nets <= self.tap_nets()
 
     def _tap_samples(self):
         """One point on every tap polygon, found on a small box inside it."""
@@ -239,9 +263,25 @@ class CellCheck:
                 if not self.is_dummy(gate, vertical):
                     self.add("dummy", f"the {end} gate of the row is not a dummy tied to its rail", gate.bbox())
 
+    def check_resistor_dummies(self):
+        """Resistor bodies of one length side by side form a row; both of its ends must be dummies."""
+        rows = {}
+        for body in self.resistors():
+            box = body.bbox()
+            vertical = box.height() >= box.width()
+            key = (vertical, box.bottom, box.top) if vertical else (vertical, box.left, box.right)
+            rows.setdefault(key, []).append(body)
+        for (vertical, _, _), bodies in rows.items():
+            bodies.sort(key=lambda b: b.bbox().center().x if vertical else b.bbox().center().y)
+            for end, body in (("first", bodies[0]), ("last", bodies[-1])):
+                if not self.is_dummy_resistor(body):
+                    self.add("dummy.resistor",
+                             f"the {end} resistor of the row is not a dummy with both ends on a tap", body.bbox())
+
     def run(self):
         self.check_rings()
         self.check_dummies()
+        self.check_resistor_dummies()
         return self.findings
 
 
