@@ -1,5 +1,7 @@
 # SKY130 layers and drawing helpers
 
+import math
+
 import klayout.db as kdb
 
 DBU = 0.001
@@ -116,16 +118,17 @@ class Drawing:
         return box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU
 
 
-def contact_positions(start, stop, size, space, margin):
+def contact_positions(start, stop, size, space, margin, grid=0.005):
     """Centres of a row of square cuts that fit between start and stop."""
-    span = stop - start - 2 * margin
-    if span < size - 1e-9:
+    # Count in whole grid steps, so that rounding never brings two cuts closer than the rule.
+    low = math.ceil(round((start + margin + size / 2) / grid, 6))
+    high = math.floor(round((stop - margin - size / 2) / grid, 6))
+    pitch = round((size + space) / grid)
+    if high < low:
         return []
-    pitch = size + space
-    count = int((span - size) / pitch + 1e-9) + 1
-    used = size + (count - 1) * pitch
-    first = start + margin + (span - used) / 2 + size / 2
-    return [snap(first + i * pitch) for i in range(count)]
+    count = (high - low) // pitch + 1
+    first = low + (high - low - (count - 1) * pitch) // 2
+    return [snap((first + index * pitch) * grid) for index in range(count)]
 
 
 def cut_column(drawing, layer, size, space, x_center, y1, y2, margin):
