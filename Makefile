@@ -58,6 +58,7 @@ characterise: layouts sizing
 	$(PYTHON) -m verdrop.mirrors --spice $(SPICE_DIR)
 	$(PYTHON) -m verdrop.sizing --op $(SIZING_DIR)/op --out $(SIZING_DIR) --figures
 	$(PYTHON) -m verdrop.sizing.facts
+	$(PYTHON) -m verdrop.passdc
 
 clean:
 	rm -rf build

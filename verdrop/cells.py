@@ -1,9 +1,10 @@
 # Cells built by the project
 
-from verdrop.primitives import ladder, mimload, mirror, pair
+from verdrop.primitives import ladder, mimload, mirror, pair, passarray
 from verdrop.primitives.ladder import UNIT_LENGTH, LadderSpec
 from verdrop.primitives.mirror import MirrorSpec
 from verdrop.primitives.pair import PairSpec
+from verdrop.primitives.passarray import PassSpec
 
 # Unit sizes are argued in doc/mirrors.md
 MIRRORS = [
@@ -25,6 +26,12 @@ LADDERS = [
     LadderSpec("verdrop_rb", UNIT_LENGTH, 0.35, 16, (("VIN", 0), ("B", 16)), target=1.6e6),
 ]
 
+# Least area for the vout row at 1.6 V and 5 mA, and its half for the planted fault
+PASS_ARRAYS = [
+    PassSpec("verdrop_pass_40", 40),
+    PassSpec("verdrop_pass_20", 20),
+]
+
 MIM_LOADS = [mimload.TILE]
 
 # each group of specs with the generator that draws it
@@ -32,6 +39,7 @@ GROUPS = [
     (mirror, MIRRORS),
     (pair, PAIRS),
     (ladder, LADDERS),
+    (passarray, PASS_ARRAYS),
     (mimload, MIM_LOADS),
 ]
 
