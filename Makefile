@@ -59,6 +59,7 @@ characterise: layouts sizing
 	$(PYTHON) -m verdrop.sizing --op $(SIZING_DIR)/op --out $(SIZING_DIR) --figures
 	$(PYTHON) -m verdrop.sizing.facts
 	$(PYTHON) -m verdrop.passdc
+	$(PYTHON) -m verdrop.passdc --extracted
 
 clean:
 	rm -rf build

@@ -18,9 +18,11 @@ short op, dc and single-device ac decks, because no transient or loop bench of
 the regulator exists yet.
 
 At the time of writing, the guard ring generators, the unit-cell mirror
-generator (``verdrop_nmirror_8`` and ``verdrop_pmirror_8``, each with one diode
-unit and eight output units), the layout rule script, the planted fault
-``open_ring`` and the sizing code (``verdrop/sizing/``) are built. The compiler,
+generator (``verdrop_nmirror_8``, ``verdrop_pmirror_8`` and
+``verdrop_pmirror_svt_8``, each with one diode unit and eight output units),
+the common-centroid pair, the native pass array, the divider ladder, the MIM
+load array, the layout rule script, the planted fault ``open_ring`` and the
+sizing code (``verdrop/sizing/``) are built. The compiler,
 the regulator and its benches do not exist yet, so every bench named in the
 last column is a later step. The sizing cases run in ``make test`` and print
 their figures.
@@ -103,9 +105,13 @@ their figures.
      - The pass array is sized for least area against the vout row, about 40
        fingers. Half of it needs P at 1.63 V at fs and 125 C even for
        VOUT = 1.14 V, so it fails there (about 1.11 V with P at 1.58 V).
-     - Not built yet: primitives step (pass array) and the
-       half_pass_fingers fault. The dc bench at fs_hot, 1.6 V and 5 mA must
-       pass on the clean copy and fail on the patched one.
+     - Pass array: ``tests/test_pass_dc.py::test_half_array_needs_its_gate_above_vin_at_fs_hot``
+       (``verdrop_pass_20`` needs 1.727 V for 5 mA into 1.2 V at fs_hot, above
+       VIN = 1.6 V) and
+       ``tests/test_pass_dc.py::test_worst_forty_finger_gate_leaves_room_for_m5``
+       (``verdrop_pass_40`` needs at most 1.482 V, at ss_cold). Not built yet:
+       the half_pass_fingers fault. The regulator's dc bench at fs_hot, 1.6 V
+       and 5 mA must pass on the clean copy and fail on the patched one.
    * - R6
      - The MIM load follows the capacitor corner.
      - major
@@ -115,8 +121,11 @@ their figures.
      - The unit size of the load array is computed from ``sw_cap_mim_ca``
        and ``sw_cap_mim_dw`` at the running corner, so the load equals
        ``cload`` (the architecture, section Benches).
-     - Not built yet: primitives step, the MIM load test at each corner
-       (a one-point ``.ac`` that fails beyond 1% of ``cload``).
+     - ``tests/test_mimload.py::test_bench_load_is_exact_at_every_corner``
+       (a one-point ``.ac`` of ``verdrop_cload`` at each corner and both
+       loads, failing beyond 1%), with the cases just past 1% in
+       ``test_tolerance_edges`` and the finding itself in
+       ``test_load_sized_at_nominal_reads_high_at_ss_cold``.
    * - R7
      - A shorted RA is caught only by a voided run.
      - major

@@ -258,3 +258,24 @@ def test_pair_without_end_dummy_fails(name, tmp_path):
     assert remove(layout, cell, "poly", inside=_area(box)) == 1
     findings = check(layout, tmp_path)
     assert rules_of(findings) == ["dummy"] and "the first gate" in findings[0].message
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_pass_array_without_end_dummy_fails(end, tmp_path):
+    layout, cell = fresh_named("verdrop_pass_40")
+    box = _dummy_polys(layout, cell)[0 if end == "first" else 1]
+    assert remove(layout, cell, "poly", inside=_area(box)) == 1
+    findings = check(layout, tmp_path)
+    assert rules_of(findings) == ["dummy"]
+    assert len(findings) == 1 and f"the {end} gate" in findings[0].message
+
+
+def test_pass_array_dummy_with_open_outer_region_fails(tmp_path):
+    """The outer region's contacts removed: source and drain of the dummy are no longer one net."""
+    layout, cell = fresh_named("verdrop_pass_40")
+    dummy = _dummy_polys(layout, cell)[0]
+    diff = min((s.bbox() for s in shapes(layout, cell, "diff")), key=lambda b: b.left)
+    outer = (diff.left * DBU - 0.001, diff.bottom * DBU - 0.001, dummy.left * DBU, diff.top * DBU + 0.001)
+    assert remove(layout, cell, "licon", inside=outer) > 0
+    findings = check(layout, tmp_path)
+    assert rules_of(findings) == ["dummy"] and "the first gate" in findings[0].message

@@ -55,11 +55,11 @@ def parse(text, names=tuple(corners()), figures=tuple(FIGURES)):
     return table
 
 
-def run_bench(config=CONFIG, timeout=600):
-    """Run the bench on the schematic netlists at every corner of the configuration."""
+def run_bench(config=CONFIG, extracted=False, timeout=600):
+    """Run the bench at every corner of the configuration, on the schematic or the extracted netlists."""
     if shutil.which("signoff") is None:
         raise SimulationError("signoff is not on PATH")
-    command = ["signoff", "sim", config, BENCH, "--schematic"]
+    command = ["signoff", "sim", config, BENCH] + ([] if extracted else ["--schematic"])
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
@@ -85,8 +85,9 @@ def report(table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the pass array's gate voltages at every corner.")
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--extracted", action="store_true", help="simulate the extracted cells")
     args = parser.parse_args(argv)
-    print(report(run_bench(args.config)))
+    print(report(run_bench(args.config, args.extracted)))
     return 0
 
 

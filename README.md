@@ -2,14 +2,19 @@
 
 Verdrop is a Python library of SKY130 layout primitives and an array compiler. Its first block is a capacitorless regulator with a native NMOS pass array (VIN 1.6 to 2.0 V, VOUT 1.2 V, 0 to 5 mA, CL 50 to 300 pF), built for least area. A 6T SRAM array fed by that rail follows.
 
-Every primitive is a generator that writes the GDS and the SPICE subcircuit of a cell from one set of parameters. The cells built so far are the unit-cell current mirrors of the regulator's current amplifier, each inside its guard rings.
+Every primitive is a generator that writes the GDS and the SPICE subcircuit of a cell from one set of parameters. The cells built so far are the primitives of the regulator, each inside its guard rings and with a dummy at both ends of every row.
 
 | Cell | Devices | Ports |
 |---|---|---|
-| `verdrop_nmirror_8` | nfet_01v8_lvt, 1 diode unit and 8 output units of 1.0/1.0 um, two dummies | IN, OUT, VSS |
-| `verdrop_pmirror_8` | pfet_01v8_lvt, 1 diode unit and 8 output units of 2.0/1.0 um, two dummies | IN, OUT, VIN, VSS |
+| `verdrop_nmirror_8` | nfet_01v8_lvt, 1 diode unit and 8 output units of 1.0/1.0 um | IN, OUT, VSS |
+| `verdrop_pmirror_8` | pfet_01v8_lvt, 1 diode unit and 8 output units of 2.0/1.0 um | IN, OUT, VIN, VSS |
+| `verdrop_pmirror_svt_8` | pfet_01v8, as above | IN, OUT, VIN, VSS |
+| `verdrop_pass_40`, `verdrop_pass_20` | nfet_03v3_nvt, 40 or 20 fingers of 5/0.5 um | VIN, P, VOUT, VSS |
+| `verdrop_npair`, `verdrop_ppair` | nfet_01v8_lvt or pfet_01v8_lvt, common-centroid pair in ABBA order | DA, DB, GA, GB, S, (VIN,) VSS |
+| `verdrop_divider`, `verdrop_ra`, `verdrop_rb` | res_xhigh_po ladders of 1.2, 2.0 and 1.6 MOhm | VSENSE, FB, VSS; A, VSS; VIN, B, VSS |
+| `verdrop_mim_load` | cap_mim_m3_1 tile, for benches only | TOP, BOT, VSS |
 
-The unit sizes are argued in `doc/mirrors.md`, and the findings of the design reviews are in `doc/design_review.rst`.
+The benches load VOUT with `verdrop_cload`, a netlist of MIM units sized for `cload` at each corner's capacitor parameters. The mirror unit sizes are argued in `doc/mirrors.md`, the other primitives are described in `doc/primitives.md`, and the findings of the design reviews are in `doc/design_review.rst`.
 
 The regulator is sized by `verdrop/sizing/`: the Type III equations of the thesis with sympy, a small-signal model of the folded current amplifier solved by lcapy, and device sweeps of the kit's models at every corner. Each expression is checked against ngspice on a controlled-source netlist, and the first proposal is written to `designs/ldo/sizing.toml` for the compiler. `doc/sizing.md` gives the proposal, its reasons and its figures.
 
@@ -36,11 +41,11 @@ The first run makes `.venv` from `pyproject.toml` and installs the Python packag
 | `make rules` | runs the ring and dummy check, `python -m verdrop.rules`, on every GDS |
 | `make test` | the layouts, the sizing sweeps, pytest, the rule check and the sign-off |
 | `make venv` | makes `.venv` from `pyproject.toml`, only when that file has changed |
-| `make characterise` | mirror gain and leakage, every loop figure of the sizing proposal and the device-facts table, at the five corners, outside CI |
+| `make characterise` | mirror gain and leakage, every loop figure of the sizing proposal, the device-facts table and the pass array's gate voltages on the extracted cells, at the five corners, outside CI |
 
 ## Layout rule script
 
-Extraction cannot see a guard ring or a dummy, so `python3 -m verdrop.rules FILE.gds ...` checks them on the GDS. Every transistor must lie inside a closed tap ring of its body type (p-tap for NMOS, n-tap for PMOS), every n-well inside a closed p-tap ring, and each ring must be closed in tap, li and met1 with licon and mcon on all four sides. The first and last gate of every diffusion row must be a dummy whose gate, source and drain are one net, tied to a tap. The command prints each fault with its cell and place, and exits with 1 on a fault and on a missing, unreadable or empty GDS.
+Extraction cannot see a guard ring or a dummy, so `python3 -m verdrop.rules FILE.gds ...` checks them on the GDS. Every transistor must lie inside a closed tap ring of its body type (p-tap for NMOS, n-tap for PMOS), every resistor body, MIM and n-well inside a closed p-tap ring, and each ring must be closed in tap, li and met1 with licon and mcon on all four sides. The first and last gate of every diffusion row must be a dummy whose source and drain are one net and whose gate is tied to a tap. The first and last bar of every resistor row must have both ends on a tap. The command prints each fault with its cell and place, and exits with 1 on a fault and on a missing, unreadable or empty GDS.
 
 ## Planted faults
 

@@ -49,6 +49,20 @@ Note that F of the PMOS mirror rises to 11.8 and 15.9 at 0.1 uA at the hot corne
 
 Two figures are checked in `make test` against a second calculation. `test_gain_matches_unit_ratio` holds F at 1 uA at tt within 5% of the unit ratio 8, and `test_leakage_matches_single_device` holds the PMOS output leakage at fs_hot within 10% of 16 times the leakage of one 1 um device simulated alone.
 
+## Standard-threshold mirror 2
+
+The sizing proposal (`doc/sizing.md`) moves M4 and M5 to pfet_01v8, because the lvt M5 conducts at VSG = 0 at the hot corners and leaves the current loop without margin there. `verdrop_pmirror_svt_8` is the same generator with the same 2.0/1.0 um units and no lvtn layer. `python -m verdrop.mirrors` at commit b256e22, on the schematic netlists, gave these figures.
+
+| Mirror | Corner | F at 0.1 uA | F at 1 uA | F at 4 uA | Diode V at 4 uA | OUT leakage, nA |
+|---|---|---|---|---|---|---|
+| verdrop_pmirror_svt_8 | tt | 7.94 | 7.91 | 7.88 | 1.174 | 0.0 |
+| verdrop_pmirror_svt_8 | ss_cold | 7.90 | 7.89 | 7.87 | 1.281 | 0.0 |
+| verdrop_pmirror_svt_8 | ff_hot | 7.98 | 7.94 | 7.90 | 1.022 | 0.0 |
+| verdrop_pmirror_svt_8 | sf_cold | 7.90 | 7.89 | 7.87 | 1.314 | 0.0 |
+| verdrop_pmirror_svt_8 | fs_hot | 7.99 | 7.95 | 7.90 | 0.990 | 0.0 |
+
+The leakage is gone and F stays within 1.3% of 8 at every corner and current. The price is headroom. At sf_cold and 4 uA the diode takes 1.314 V, so at VIN = 1.6 V node B sits at 0.29 V, well below the 0.85 V of VDS3 in the headroom table of the architecture. M3 then runs with little drain voltage during a full turn-on at the cold corners, and the regulator's step bench must show whether the mirror gain holds there.
+
 ## Sign-off
 
 `signoff run signoff/ldo.toml`, as `.ci/run` ran it on a clean clone of commit 4b1cfcd, passes drc, lvs and pex on both cells. Their areas are 106.06 um2 (NMOS) and 187.96 um2 (PMOS), against the 1,500 um2 that the area budget gives both mirrors with their rings.
