@@ -34,7 +34,7 @@ The array is sized against the vout row at VIN = 1.6 V and 5 mA, where P must st
 | sf_cold | 1.359 | 1.000 | 1.514 | 1.019 |
 | fs_hot | 1.438 | 0.831 | 1.727 | 0.864 |
 
-The pass arrays are extracted with wire resistance. On the extracted cells (`python -m verdrop.passdc --extracted`, run by `make characterise`, at the same commit) the 5 mA gate voltage of the 40-finger array rises by 6.3 mV (tt) to 7.6 mV (fs_hot), to 1.489 V at ss_cold, because the sources sit higher by the drop in the buses, contacts and straps. Note that this is about twice the hand estimate for the VOUT bus alone.
+The pass arrays are extracted with wire resistance. On the extracted cells (`python -m verdrop.passdc --extracted`, run by `make characterise`, at commit 8b9eff3) the 5 mA gate voltage of the 40-finger array rises by 6.3 mV (tt) to 7.6 mV (fs_hot), to 1.489 V at ss_cold, because the sources sit higher by the drop in the buses, contacts and straps. Note that this is about twice the hand estimate for the VOUT bus alone.
 
 The 40-finger array needs at most 1.482 V on the schematic and 1.489 V extracted, both at ss_cold, which leaves 118 and 111 mV for M5. The 20-finger array needs 1.651 V at ss_cold and 1.727 V at fs_hot, both above VIN, so the halved array cannot hold VOUT at 5 mA there. That is what the planted fault `half_pass_fingers` will rely on once the regulator exists. The architecture's own figure for the half array at fs_hot is 1.63 V. A single 100 um device gives 1.653 V at that corner, so most of the difference comes from simulating the array as twenty 5 um fingers.
 
