@@ -1,0 +1,1 @@
+# Placement compiler: one description gives a block's netlist and its tiled GDS

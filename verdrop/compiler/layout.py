@@ -1,0 +1,313 @@
+# Tiled and routed layout of a block
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from verdrop.layout import DBU, LAYERS, um
+
+# Tile grid, in um
+COLUMN_GAP = 1.5
+ROW_GAP = 1.0
+CHANNEL_MARGIN = 0.6
+EDGE_REACH = 1.0
+
+# Routing on met3 stubs and met4 tracks, in um
+PAD = 0.40
+VIA = {"via": 0.15, "via2": 0.20, "via3": 0.20}
+VIA_SPACE = {"via": 0.17, "via2": 0.20, "via3": 0.20}
+SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
+# Metal wider than 3 um, as on the pass array's buses and the MIM plates, needs more room
+WIDE = 3.0
+WIDE_SPACE = {"met1": 0.28, "met2": 0.28, "met3": 0.40, "met4": 0.40}
+STUB_WIDTH = 0.40
+TRACK_WIDTH = 0.40
+TRACK_SPACE = 0.30
+SEARCH_STEP = 0.05
+# least overlap of a pad that hangs outward over the edge of its pin
+OVERLAP = 0.05
+STACK = {"met1": ["via", "via2"], "met2": ["via2"], "met4": ["via3"]}
+BELOW = {"via": "met1", "via2": "met2", "via3": "met3"}
+ABOVE = {"via": "met2", "via2": "met3", "via3": "met4"}
+
+
+class RoutingError(Exception):
+    """A pin that the router cannot reach."""
+
+
+@dataclass
+class Pin:
+    group: str
+    port: str
+    layer: str
+    polygon: kdb.Polygon
+    net: str = ""
+
+
+@dataclass
+class Tile:
+    group: object
+    cell: kdb.Cell
+    pins: list
+    box: kdb.Box
+    obstacles: dict = field(default_factory=dict)
+
+
+def box_um(x1, y1, x2, y2):
+    return kdb.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+
+
+def read_pins(layout, cell, ports):
+    """Each port's pin polygon, found from its label and the merged metal under it."""
+    pins = {}
+    for metal in ("met1", "met2", "met3", "met4"):
+        label = layout.find_layer(*LAYERS[f"{metal}_label"])
+        shapes = layout.find_layer(*LAYERS[metal])
+        if label is None or shapes is None:
+            continue
+        region = kdb.Region(cell.begin_shapes_rec(shapes)).merged()
+        for text in cell.shapes(label).each():
+            if not text.is_text() or text.text.string not in ports:
+                continue
+            point = text.text.trans.disp
+            probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            hits = [polygon for polygon in region.each() if not (kdb.Region(polygon) & probe).is_empty()]
+            if hits:
+                pins.setdefault(text.text.string, Pin("", text.text.string, metal, hits[0]))
+    missing = [port for port in ports if port not in pins]
+    if missing:
+        raise RoutingError(f"{cell.name}: no labelled pin for {', '.join(missing)}")
+    return pins
+
+
+def strip_labels(layout, cell):
+    """Remove a tile's labels, so that only the block's ports are named in the flat layout."""
+    for metal in ("li", "met1", "met2", "met3", "met4", "met5"):
+        index = layout.find_layer(*LAYERS[f"{metal}_label"]) if f"{metal}_label" in LAYERS else None
+        if index is None:
+            continue
+        for shape in list(cell.shapes(index).each()):
+            if shape.is_text():
+                cell.shapes(index).erase(shape)
+
+
+class Router:
+    """Met3 stubs from every pin to one met4 track of its net in a channel between tile rows."""
+
+    def __init__(self, layout, cell, widths):
+        self.layout = layout
+        self.cell = cell
+        self.widths = widths
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.placed_met3 = []
+        self.tile_metal = {name: kdb.Region() for name in ("met1", "met2", "met3", "met4")}
+        self.wide_metal = {}
+
+    def add_tile_metal(self, tile, trans):
+        for name in self.tile_metal:
+            index = self.layout.find_layer(*LAYERS[name])
+            if index is not None:
+                self.tile_metal[name].insert(kdb.Region(tile.cell.begin_shapes_rec(index)).transformed(trans))
+        for name in self.tile_metal:
+            self.tile_metal[name].merge()
+        self.wide_metal = {}
+
+    def draw(self, layer, box):
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def via_array(self, via, box):
+        """Fill a box with cuts of one via layer, each enclosed by at least the pad margin."""
+        size = VIA[via]
+        pitch = size + VIA_SPACE[via]
+        margin = um((PAD - size) / 2)
+        width = box.width() - 2 * margin
+        height = box.height() - 2 * margin
+        columns = max(1, int((width * DBU - size) / pitch + 1e-9) + 1)
+        rows = max(1, int((height * DBU - size) / pitch + 1e-9) + 1)
+        span_x = um(size + (columns - 1) * pitch)
+        span_y = um(size + (rows - 1) * pitch)
+        x0 = box.left + (box.width() - span_x) // 2
+        y0 = box.bottom + (box.height() - span_y) // 2
+        x0 -= x0 % 5
+        y0 -= y0 % 5
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + um(column * pitch)
+                y = y0 + um(row * pitch)
+                self.draw(via, kdb.Box(x, y, x + um(size), y + um(size)))
+
+    def wide(self, layer):
+        if layer not in self.wide_metal:
+            half = um(WIDE / 2)
+            self.wide_metal[layer] = self.tile_metal[layer].sized(-half).sized(half) & self.tile_metal[layer]
+        return self.wide_metal[layer]
+
+    def clear(self, layer, box, own):
+        """True when box keeps its spacing from every shape of layer that is not the pin's own."""
+        others = self.tile_metal[layer] - own if own is not None else self.tile_metal[layer]
+        wide = self.wide(layer) - own if own is not None else self.wide(layer)
+        grown = kdb.Region(box.enlarged(um(SPACE[layer]), um(SPACE[layer])))
+        grown_wide = kdb.Region(box.enlarged(um(WIDE_SPACE[layer]), um(WIDE_SPACE[layer])))
+        return (grown & others).is_empty() and (grown_wide & wide).is_empty()
+
+    def met3_clear(self, box, net):
+        if not self.clear("met3", box, None):
+            return False
+        grown = box.enlarged(um(SPACE["met3"]), um(SPACE["met3"]))
+        return all(other_net == net or not grown.overlaps(other) for other, other_net in self.placed_met3)
+
+    def land(self, pin, track_y, width):
+        """Pick a landing pad on the pin and a clear met3 stub to the track; draw both."""
+        polygon = pin.polygon
+        bbox = polygon.bbox()
+        own = kdb.Region(polygon)
+        half = um(max(width, PAD) / 2)
+        pad_half = um(PAD / 2)
+        up = track_y > bbox.center().y
+        step = um(SEARCH_STEP)
+        centre = bbox.center().x
+        # pads may hang over the pin's edge, so narrow straps and ring sides can be reached
+        candidates = sorted(range(bbox.left, bbox.right + 1, step), key=lambda x: abs(x - centre))
+        for x in candidates:
+            x -= x % 5
+            column = own & kdb.Region(kdb.Box(x - 1, bbox.bottom, x + 1, bbox.top))
+            if column.is_empty():
+                continue
+            pieces = sorted(column.each(), key=lambda p: p.bbox().top if up else -p.bbox().bottom)
+            piece = pieces[-1].bbox()
+            inner = piece.top - pad_half if up else piece.bottom + pad_half
+            if piece.height() < 2 * pad_half:
+                inner = piece.center().y
+            outer = piece.top + pad_half - um(OVERLAP) if up else piece.bottom - pad_half + um(OVERLAP)
+            for y in (inner, outer):
+                y -= y % 5
+                if self.try_pad(pin, own, x, y, half, pad_half, track_y):
+                    return x
+        raise RoutingError(f"{pin.group}.{pin.port} (net {pin.net}): no clear landing on its "
+                           f"{pin.layer} pin toward the track")
+
+    def try_pad(self, pin, own, x, y, half, pad_half, track_y):
+        """Draw the via stack and stub at one place if it is clear; returns whether it was."""
+        pad = kdb.Box(x - half, y - pad_half, x + half, y + pad_half)
+
+        # keep the added metal clear of the tile's other nets
+        layers = [pin.layer] + [ABOVE[via] for via in STACK[pin.layer]]
+        for layer in layers:
+            if layer != "met3" and not self.clear(layer, pad, own if layer == pin.layer else None):
+                return False
+        stub = kdb.Box(x - half, min(y, track_y) - pad_half, x + half, max(y, track_y) + pad_half)
+        if not self.met3_clear(stub, pin.net):
+            return False
+
+        # draw the via stack, the stub and its end on the track
+        for layer in layers:
+            if layer not in ("met3", "met4"):
+                self.draw(layer, pad)
+        for via in STACK[pin.layer]:
+            self.via_array(via, pad)
+        self.draw("met3", stub)
+        end = kdb.Box(x - half, track_y - pad_half, x + half, track_y + pad_half)
+        self.via_array("via3", end)
+        if pin.layer == "met4":
+            self.draw("met4", pad)
+        self.placed_met3.append((stub, pin.net))
+        return True
+
+
+def channel_of(rows):
+    """The channel that needs the least stub length for pins in these rows (channel k lies below row k)."""
+    best = None
+    for channel in range(min(rows), max(rows) + 2):
+        cost = sum(abs(channel - (row + 0.5)) for row in rows)
+        if best is None or cost < best[0] - 1e-9:
+            best = (cost, channel)
+    return best[1]
+
+
+def build_block(layout, description, tiles, connection, top=None):
+    """Place the tiles and route every net into a new cell; returns the cell and its figures."""
+    name = top.name if top else description.name
+    cell = layout.create_cell(name)
+    router = Router(layout, cell, description.widths)
+    width_of = lambda net: description.widths.get(net, TRACK_WIDTH)
+
+    # grid sizes
+    columns = 1 + max(tile.group.place[0] for tile in tiles)
+    rows = 1 + max(tile.group.place[1] for tile in tiles)
+    column_width = [0] * columns
+    row_height = [0] * rows
+    for tile in tiles:
+        column, row = tile.group.place
+        column_width[column] = max(column_width[column], tile.box.width())
+        row_height[row] = max(row_height[row], tile.box.height())
+
+    # nets, their pins and channels
+    pins_of = {}
+    for tile in tiles:
+        for pin in tile.pins:
+            pin.net = connection[tile.group.name][pin.port]
+            pins_of.setdefault(pin.net, []).append((tile, pin))
+    routed = {net: pins for net, pins in pins_of.items() if len(pins) > 1 or net in description.ports}
+    channel = {net: channel_of([tile.group.place[1] for tile, _ in pins]) for net, pins in routed.items()}
+    tracks = {k: sorted(net for net in routed if channel[net] == k) for k in range(rows + 1)}
+    channel_height = [um(2 * CHANNEL_MARGIN + sum(width_of(net) + TRACK_SPACE for net in tracks[k]))
+                      if tracks[k] else um(ROW_GAP) for k in range(rows + 1)]
+
+    # place rows and columns
+    column_x = [0]
+    for column in range(columns - 1):
+        column_x.append(column_x[-1] + column_width[column] + um(COLUMN_GAP))
+    row_y = []
+    y = channel_height[0]
+    for row in range(rows):
+        row_y.append(y)
+        y += row_height[row] + channel_height[row + 1]
+    track_y = {}
+    for k in range(rows + 1):
+        y = (row_y[k] - channel_height[k] if k < rows else row_y[-1] + row_height[-1]) + um(CHANNEL_MARGIN)
+        for net in tracks[k]:
+            half = um(width_of(net) / 2)
+            track_y[net] = y + half
+            y += 2 * half + um(TRACK_SPACE)
+    for tile in tiles:
+        column, row = tile.group.place
+        shift = kdb.Trans(column_x[column] - tile.box.left, row_y[row] - tile.box.bottom)
+        cell.insert(kdb.CellInstArray(tile.cell.cell_index(), shift))
+        router.add_tile_metal(tile, shift)
+        for pin in tile.pins:
+            pin.placed = pin.polygon.transformed(shift)
+
+    # stubs, least flexible pins first, then the tracks
+    left = -um(EDGE_REACH)
+    reach = {}
+    order = sorted(((tile, pin) for net in routed for tile, pin in routed[net]),
+                   key=lambda item: item[1].placed.bbox().width())
+    for tile, pin in order:
+        placed = Pin(pin.group or tile.group.name, pin.port, pin.layer, pin.placed, pin.net)
+        x = router.land(placed, track_y[pin.net], width_of(pin.net) if pin.net in description.widths
+                        else STUB_WIDTH)
+        reach.setdefault(pin.net, []).append(x)
+    for net, xs in reach.items():
+        half = um(width_of(net) / 2)
+        x1 = (left if net in description.ports else min(xs) - um(PAD / 2))
+        x2 = max(xs) + um(max(PAD, width_of(net)) / 2)
+        router.draw("met4", kdb.Box(x1, track_y[net] - half, x2, track_y[net] + half))
+
+    # ports at the left edge, and joins of a top cell
+    joined = top.join if top else {}
+    labelled = [port for port in description.ports if port not in joined]
+    for port in labelled:
+        half = um(width_of(port) / 2)
+        pin = kdb.Box(left, track_y[port] - half, left + um(EDGE_REACH), track_y[port] + half)
+        router.draw("met4_pin", pin)
+        cell.shapes(router.index["met4_label"]).insert(kdb.Text(port, kdb.Trans(pin.center().x, pin.center().y)))
+    for offset, (source, target) in enumerate(joined.items()):
+        x = left - um(1.5 + 1.2 * offset)
+        for net in (source, target):
+            half = um(width_of(net) / 2)
+            router.draw("met4", kdb.Box(x - um(PAD / 2), track_y[net] - half, left, track_y[net] + half))
+            router.via_array("via3", kdb.Box(x - um(PAD / 2), track_y[net] - um(PAD / 2),
+                                             x + um(PAD / 2), track_y[net] + um(PAD / 2)))
+        y1, y2 = sorted((track_y[source], track_y[target]))
+        router.draw("met3", kdb.Box(x - um(PAD / 2), y1 - um(PAD / 2), x + um(PAD / 2), y2 + um(PAD / 2)))
+    return cell
