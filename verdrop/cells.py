@@ -1,6 +1,6 @@
 # Cells built by the project
 
-from verdrop.primitives import ladder, mimload, mirror, pair, passarray
+from verdrop.primitives import ladder, mimcap, mimload, mirror, pair, passarray
 from verdrop.primitives.ladder import UNIT_LENGTH, LadderSpec
 from verdrop.primitives.mirror import MirrorSpec
 from verdrop.primitives.pair import PairSpec
@@ -32,6 +32,9 @@ PASS_ARRAYS = [
     PassSpec("verdrop_pass_20", 20),
 ]
 
+# Compensation capacitors of the regulator, stacked MIM
+COMPENSATION_CAPS = [mimcap.CAP_10P, mimcap.CAP_5P]
+
 MIM_LOADS = [mimload.TILE]
 
 # each group of specs with the generator that draws it
@@ -40,6 +43,7 @@ GROUPS = [
     (pair, PAIRS),
     (ladder, LADDERS),
     (passarray, PASS_ARRAYS),
+    (mimcap, COMPENSATION_CAPS),
     (mimload, MIM_LOADS),
 ]
 

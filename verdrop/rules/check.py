@@ -118,7 +118,7 @@ class CellCheck:
         return list((self.layers["poly"] & self.layers["poly_res"]).each())
 
     def capacitors(self):
-        return list(self.layers["capm"].each())
+        return list((self.layers["capm"] | self.layers["capm2"]).each())
 
     def taps(self, kind):
         implant = "psdm" if kind == "ptap" else "nsdm"
