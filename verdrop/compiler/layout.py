@@ -231,15 +231,16 @@ def build_block(layout, description, tiles, connection, top=None):
     router = Router(layout, cell, description.widths)
     width_of = lambda net: description.widths.get(net, TRACK_WIDTH)
 
-    # grid sizes
-    columns = 1 + max(tile.group.place[0] for tile in tiles)
+    # rows are packed from the left in column order, so a wide tile only widens its own row
     rows = 1 + max(tile.group.place[1] for tile in tiles)
-    column_width = [0] * columns
     row_height = [0] * rows
-    for tile in tiles:
-        column, row = tile.group.place
-        column_width[column] = max(column_width[column], tile.box.width())
-        row_height[row] = max(row_height[row], tile.box.height())
+    tile_x = {}
+    for row in range(rows):
+        x = 0
+        for tile in sorted((t for t in tiles if t.group.place[1] == row), key=lambda t: t.group.place[0]):
+            tile_x[tile.group.name] = x
+            x += tile.box.width() + um(COLUMN_GAP)
+            row_height[row] = max(row_height[row], tile.box.height())
 
     # nets, their pins and channels
     pins_of = {}
@@ -253,10 +254,7 @@ def build_block(layout, description, tiles, connection, top=None):
     channel_height = [um(2 * CHANNEL_MARGIN + sum(width_of(net) + TRACK_SPACE for net in tracks[k]))
                       if tracks[k] else um(ROW_GAP) for k in range(rows + 1)]
 
-    # place rows and columns
-    column_x = [0]
-    for column in range(columns - 1):
-        column_x.append(column_x[-1] + column_width[column] + um(COLUMN_GAP))
+    # place the rows and the tracks between them
     row_y = []
     y = channel_height[0]
     for row in range(rows):
@@ -270,8 +268,8 @@ def build_block(layout, description, tiles, connection, top=None):
             track_y[net] = y + half
             y += 2 * half + um(TRACK_SPACE)
     for tile in tiles:
-        column, row = tile.group.place
-        shift = kdb.Trans(column_x[column] - tile.box.left, row_y[row] - tile.box.bottom)
+        row = tile.group.place[1]
+        shift = kdb.Trans(tile_x[tile.group.name] - tile.box.left, row_y[row] - tile.box.bottom)
         cell.insert(kdb.CellInstArray(tile.cell.cell_index(), shift))
         router.add_tile_metal(tile, shift)
         for pin in tile.pins:

@@ -48,7 +48,7 @@ Each group's generator writes its subcircuit with one line per finger, unit or s
 
 ## Layout
 
-Each group is drawn by its generator as a tile cell named `BLOCK_GROUP`, with its own rings and dummies. The tile's labels are read to find each port's pin (the merged metal under the label) and are then removed, so that only the block's own ports carry labels in the flat layout. Tiles are placed on the grid, left and bottom aligned in their column and row, 1.5 um apart.
+Each group is drawn by its generator as a tile cell named `BLOCK_GROUP`, with its own rings and dummies. The tile's labels are read to find each port's pin (the merged metal under the label) and are then removed, so that only the block's own ports carry labels in the flat layout. Each row of the grid is packed from the left in column order, with the tiles 1.5 um apart and bottom aligned, so a wide or tall tile only widens or raises its own row.
 
 Between the rows and above and below them lie routing channels. Every net gets one horizontal met4 track in the channel nearest its pins. From each pin a via stack rises to met3, and a vertical met3 stub runs from the pin to its track, over any tile that holds no met3 of its own. The router lands each pad where it clears the tile's other nets by the metal spacing (0.28 um from metal wider than 3 um), letting a pad hang over a narrow strap or a ring by all but 0.05 um, and it keeps stubs of different nets 0.3 um apart. A pin it cannot reach stops the compiler with the pin's name. Block ports end on met4 at the left edge, where they carry their labels. In a top cell each join is a met3 strap with via3 at both ends between the two tracks, left of the block.
 
