@@ -16,6 +16,10 @@ EDGE_REACH = 1.0
 PAD = 0.40
 VIA = {"via": 0.15, "via2": 0.20, "via3": 0.20}
 VIA_SPACE = {"via": 0.17, "via2": 0.20, "via3": 0.20}
+# least enclosure of each via by the metal below and above it, across and along the stub
+ENCLOSURE = {"via": (0.085, 0.055), "via2": (0.085, 0.04), "via3": (0.09, 0.065)}
+# half sizes of the pad on each pin layer: met1 under via, met2 under via2
+PAD_HALF = {"met1": (0.16, 0.13), "met2": (0.185, 0.14)}
 SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
 # Metal wider than 3 um, as on the pass array's buses and the MIM plates, needs more room
 WIDE = 3.0
@@ -26,9 +30,6 @@ TRACK_SPACE = 0.30
 SEARCH_STEP = 0.05
 # least overlap of a pad that hangs outward over the edge of its pin
 OVERLAP = 0.05
-STACK = {"met1": ["via", "via2"], "met2": ["via2"], "met4": ["via3"]}
-BELOW = {"via": "met1", "via2": "met2", "via3": "met3"}
-ABOVE = {"via": "met2", "via2": "met3", "via3": "met4"}
 
 
 class RoutingError(Exception):
@@ -116,14 +117,12 @@ class Router:
         self.cell.shapes(self.index[layer]).insert(box)
 
     def via_array(self, via, box):
-        """Fill a box with cuts of one via layer, each enclosed by at least the pad margin."""
+        """Fill a box with cuts of one via layer, each enclosed by the via's margins."""
         size = VIA[via]
         pitch = size + VIA_SPACE[via]
-        margin = um((PAD - size) / 2)
-        width = box.width() - 2 * margin
-        height = box.height() - 2 * margin
-        columns = max(1, int((width * DBU - size) / pitch + 1e-9) + 1)
-        rows = max(1, int((height * DBU - size) / pitch + 1e-9) + 1)
+        margin_x, margin_y = (um(value) for value in ENCLOSURE[via])
+        columns = max(1, int(((box.width() - 2 * margin_x) * DBU - size) / pitch + 1e-9) + 1)
+        rows = max(1, int(((box.height() - 2 * margin_y) * DBU - size) / pitch + 1e-9) + 1)
         span_x = um(size + (columns - 1) * pitch)
         span_y = um(size + (rows - 1) * pitch)
         x0 = box.left + (box.width() - span_x) // 2
@@ -156,16 +155,31 @@ class Router:
         grown = box.enlarged(um(SPACE["met3"]), um(SPACE["met3"]))
         return all(other_net == net or not grown.overlaps(other) for other, other_net in self.placed_met3)
 
+    def pads(self, pin, x, y, half):
+        """The metal boxes of the via stack on a pin, by layer, around (x, y)."""
+        if pin.layer == "met4":
+            side = max(half, um(PAD / 2))
+            return {"met4": kdb.Box(x - side, y - um(PAD / 2), x + side, y + um(PAD / 2))}
+        boxes = {}
+        for layer in (["met1", "met2"] if pin.layer == "met1" else ["met2"]):
+            half_x, half_y = (um(value) for value in PAD_HALF[layer])
+            half_x = max(half_x, half)
+            boxes[layer] = kdb.Box(x - half_x, y - half_y, x + half_x, y + half_y)
+        if pin.layer == "met1":
+            boxes["met2"] = boxes["met2"] + boxes["met1"]
+        return boxes
+
     def land(self, pin, track_y, width):
         """Pick a landing pad on the pin and a clear met3 stub to the track; draw both."""
         polygon = pin.polygon
         bbox = polygon.bbox()
         own = kdb.Region(polygon)
-        half = um(max(width, PAD) / 2)
-        pad_half = um(PAD / 2)
+        half = um(width / 2) if width > STUB_WIDTH else 0
+        pad_half = um(PAD_HALF[pin.layer][1]) if pin.layer in PAD_HALF else um(PAD / 2)
         up = track_y > bbox.center().y
         step = um(SEARCH_STEP)
         centre = bbox.center().x
+
         # pads may hang over the pin's edge, so narrow straps and ring sides can be reached
         candidates = sorted(range(bbox.left, bbox.right + 1, step), key=lambda x: abs(x - centre))
         for x in candidates:
@@ -181,35 +195,36 @@ class Router:
             outer = piece.top + pad_half - um(OVERLAP) if up else piece.bottom - pad_half + um(OVERLAP)
             for y in (inner, outer):
                 y -= y % 5
-                if self.try_pad(pin, own, x, y, half, pad_half, track_y):
+                if self.try_pad(pin, own, x, y, half, track_y):
                     return x
         raise RoutingError(f"{pin.group}.{pin.port} (net {pin.net}): no clear landing on its "
                            f"{pin.layer} pin toward the track")
 
-    def try_pad(self, pin, own, x, y, half, pad_half, track_y):
+    def try_pad(self, pin, own, x, y, half, track_y):
         """Draw the via stack and stub at one place if it is clear; returns whether it was."""
-        pad = kdb.Box(x - half, y - pad_half, x + half, y + pad_half)
+        pads = self.pads(pin, x, y, half)
 
         # keep the added metal clear of the tile's other nets
-        layers = [pin.layer] + [ABOVE[via] for via in STACK[pin.layer]]
-        for layer in layers:
-            if layer != "met3" and not self.clear(layer, pad, own if layer == pin.layer else None):
+        for layer, pad in pads.items():
+            if not self.clear(layer, pad, own if layer == pin.layer else None):
                 return False
-        stub = kdb.Box(x - half, min(y, track_y) - pad_half, x + half, max(y, track_y) + pad_half)
+        stub_half = max(half, um(STUB_WIDTH / 2))
+        end_half = um(PAD / 2)
+        stub = kdb.Box(x - stub_half, min(y, track_y) - end_half, x + stub_half, max(y, track_y) + end_half)
         if not self.met3_clear(stub, pin.net):
             return False
 
         # draw the via stack, the stub and its end on the track
-        for layer in layers:
-            if layer not in ("met3", "met4"):
-                self.draw(layer, pad)
-        for via in STACK[pin.layer]:
-            self.via_array(via, pad)
-        self.draw("met3", stub)
-        end = kdb.Box(x - half, track_y - pad_half, x + half, track_y + pad_half)
-        self.via_array("via3", end)
+        for layer, pad in pads.items():
+            self.draw(layer, pad)
+        if pin.layer == "met1":
+            self.via_array("via", pads["met1"])
+        if pin.layer in ("met1", "met2"):
+            self.via_array("via2", pads["met2"])
         if pin.layer == "met4":
-            self.draw("met4", pad)
+            self.via_array("via3", pads["met4"])
+        self.draw("met3", stub)
+        self.via_array("via3", kdb.Box(x - stub_half, track_y - end_half, x + stub_half, track_y + end_half))
         self.placed_met3.append((stub, pin.net))
         return True
 
