@@ -24,6 +24,8 @@ SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
 # Metal wider than 3 um, as on the pass array's buses and the MIM plates, needs more room
 WIDE = 3.0
 WIDE_SPACE = {"met1": 0.28, "met2": 0.28, "met3": 0.40, "met4": 0.40}
+# Magic's spacing from a MIM plate to unrelated met3
+MIM_KEEP_OUT = 1.34
 STUB_WIDTH = 0.40
 TRACK_WIDTH = 0.40
 TRACK_SPACE = 0.30
@@ -103,6 +105,7 @@ class Router:
         self.placed_met3 = []
         self.tile_metal = {name: kdb.Region() for name in ("met1", "met2", "met3", "met4")}
         self.wide_metal = {}
+        self.keep_out = kdb.Region()
 
     def add_tile_metal(self, tile, trans):
         for name in self.tile_metal:
@@ -112,6 +115,14 @@ class Router:
         for name in self.tile_metal:
             self.tile_metal[name].merge()
         self.wide_metal = {}
+
+        # no routing metal near a MIM plate
+        for name in ("capm", "capm2"):
+            index = self.layout.find_layer(*LAYERS[name])
+            if index is not None:
+                plates = kdb.Region(tile.cell.begin_shapes_rec(index)).transformed(trans)
+                self.keep_out.insert(plates.sized(um(MIM_KEEP_OUT)))
+        self.keep_out.merge()
 
     def draw(self, layer, box):
         self.cell.shapes(self.index[layer]).insert(box)
@@ -150,10 +161,13 @@ class Router:
         return (grown & others).is_empty() and (grown_wide & wide).is_empty()
 
     def met3_clear(self, box, net):
+        """Stubs keep the met3 spacing from each other, of any net, and the MIM keep-out."""
         if not self.clear("met3", box, None):
             return False
+        if not (kdb.Region(box) & self.keep_out).is_empty():
+            return False
         grown = box.enlarged(um(SPACE["met3"]), um(SPACE["met3"]))
-        return all(other_net == net or not grown.overlaps(other) for other, other_net in self.placed_met3)
+        return not any(grown.overlaps(other) for other, _ in self.placed_met3)
 
     def pads(self, pin, x, y, half):
         """The metal boxes of the via stack on a pin, by layer, around (x, y)."""
@@ -192,8 +206,9 @@ class Router:
             inner = piece.top - pad_half if up else piece.bottom + pad_half
             if piece.height() < 2 * pad_half:
                 inner = piece.center().y
-            outer = piece.top + pad_half - um(OVERLAP) if up else piece.bottom - pad_half + um(OVERLAP)
-            for y in (inner, outer):
+            above = piece.top + pad_half - um(OVERLAP)
+            below = piece.bottom - pad_half + um(OVERLAP)
+            for y in (inner, above, below) if up else (inner, below, above):
                 y -= y % 5
                 if self.try_pad(pin, own, x, y, half, track_y):
                     return x
