@@ -32,6 +32,9 @@ TRACK_SPACE = 0.30
 SEARCH_STEP = 0.05
 # least overlap of a pad that hangs outward over the edge of its pin
 OVERLAP = 0.05
+# met2 jogs to a free column, the shortest first
+JOG_FIRST = 0.4
+JOG_STEPS = 30
 
 
 class RoutingError(Exception):
@@ -94,6 +97,36 @@ def strip_labels(layout, cell):
                 cell.shapes(index).erase(shape)
 
 
+class Obstacles:
+    """Metal shapes of one layer in 5 um buckets, each with its part wider than 3 um."""
+
+    BUCKET = 5000
+
+    def __init__(self):
+        self.items = []
+        self.buckets = {}
+
+    def keys(self, box):
+        for ix in range(box.left // self.BUCKET, box.right // self.BUCKET + 1):
+            for iy in range(box.bottom // self.BUCKET, box.top // self.BUCKET + 1):
+                yield ix, iy
+
+    def add(self, polygon):
+        region = kdb.Region(polygon)
+        half = um(WIDE / 2)
+        wide = region.sized(-half).sized(half) & region
+        index = len(self.items)
+        self.items.append((polygon.bbox(), region, wide))
+        for key in self.keys(polygon.bbox()):
+            self.buckets.setdefault(key, []).append(index)
+
+    def near(self, box):
+        found = set()
+        for key in self.keys(box):
+            found.update(self.buckets.get(key, ()))
+        return [self.items[index] for index in sorted(found)]
+
+
 class Router:
     """Met3 stubs from every pin to one met4 track of its net in a channel between tile rows."""
 
@@ -103,18 +136,16 @@ class Router:
         self.widths = widths
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.placed_met3 = []
-        self.tile_metal = {name: kdb.Region() for name in ("met1", "met2", "met3", "met4")}
-        self.wide_metal = {}
+        self.tile_metal = {name: Obstacles() for name in ("met1", "met2", "met3", "met4")}
         self.keep_out = kdb.Region()
 
     def add_tile_metal(self, tile, trans):
         for name in self.tile_metal:
             index = self.layout.find_layer(*LAYERS[name])
             if index is not None:
-                self.tile_metal[name].insert(kdb.Region(tile.cell.begin_shapes_rec(index)).transformed(trans))
-        for name in self.tile_metal:
-            self.tile_metal[name].merge()
-        self.wide_metal = {}
+                region = kdb.Region(tile.cell.begin_shapes_rec(index)).transformed(trans).merged()
+                for polygon in region.each():
+                    self.tile_metal[name].add(polygon)
 
         # no routing metal near a MIM plate
         for name in ("capm", "capm2"):
@@ -146,19 +177,19 @@ class Router:
                 y = y0 + um(row * pitch)
                 self.draw(via, kdb.Box(x, y, x + um(size), y + um(size)))
 
-    def wide(self, layer):
-        if layer not in self.wide_metal:
-            half = um(WIDE / 2)
-            self.wide_metal[layer] = self.tile_metal[layer].sized(-half).sized(half) & self.tile_metal[layer]
-        return self.wide_metal[layer]
-
     def clear(self, layer, box, own):
         """True when box keeps its spacing from every shape of layer that is not the pin's own."""
-        others = self.tile_metal[layer] - own if own is not None else self.tile_metal[layer]
-        wide = self.wide(layer) - own if own is not None else self.wide(layer)
-        grown = kdb.Region(box.enlarged(um(SPACE[layer]), um(SPACE[layer])))
-        grown_wide = kdb.Region(box.enlarged(um(WIDE_SPACE[layer]), um(WIDE_SPACE[layer])))
-        return (grown & others).is_empty() and (grown_wide & wide).is_empty()
+        grown = box.enlarged(um(SPACE[layer]), um(SPACE[layer]))
+        grown_wide = box.enlarged(um(WIDE_SPACE[layer]), um(WIDE_SPACE[layer]))
+        for bbox, region, wide in self.tile_metal[layer].near(grown_wide):
+            if not bbox.overlaps(grown_wide) and not bbox.touches(grown_wide):
+                continue
+            if own is not None and bbox.overlaps(own.bbox()):
+                region = region - own
+                wide = wide - own
+            if not (region & kdb.Region(grown)).is_empty() or not (wide & kdb.Region(grown_wide)).is_empty():
+                return False
+        return True
 
     def met3_clear(self, box, net):
         """Stubs keep the met3 spacing from each other, of any net, and the MIM keep-out."""
@@ -195,8 +226,8 @@ class Router:
         centre = bbox.center().x
 
         # pads may hang over the pin's edge, so narrow straps and ring sides can be reached
-        candidates = sorted(range(bbox.left, bbox.right + 1, step), key=lambda x: abs(x - centre))
-        for x in candidates:
+        places = []
+        for x in sorted(range(bbox.left, bbox.right + 1, step), key=lambda x: abs(x - centre)):
             x -= x % 5
             column = own & kdb.Region(kdb.Box(x - 1, bbox.bottom, x + 1, bbox.top))
             if column.is_empty():
@@ -209,15 +240,27 @@ class Router:
             above = piece.top + pad_half - um(OVERLAP)
             below = piece.bottom - pad_half + um(OVERLAP)
             for y in (inner, above, below) if up else (inner, below, above):
-                y -= y % 5
-                if self.try_pad(pin, own, x, y, half, track_y):
-                    return x
+                places.append((x, y - y % 5))
+
+        # straight up or down first, then with a met2 jog to a free column
+        jogs = [0]
+        if pin.layer in ("met1", "met2"):
+            for steps in range(JOG_STEPS):
+                jogs += [um(JOG_FIRST + steps * SEARCH_STEP * 2), -um(JOG_FIRST + steps * SEARCH_STEP * 2)]
+        for jog in jogs:
+            for x, y in places:
+                if self.try_pad(pin, own, x, y, half, track_y, jog):
+                    return x + jog
         raise RoutingError(f"{pin.group}.{pin.port} (net {pin.net}): no clear landing on its "
                            f"{pin.layer} pin toward the track")
 
-    def try_pad(self, pin, own, x, y, half, track_y):
-        """Draw the via stack and stub at one place if it is clear; returns whether it was."""
+    def try_pad(self, pin, own, x, y, half, track_y, jog=0):
+        """Draw the via stack, an optional met2 jog and the stub at one place if all are clear."""
         pads = self.pads(pin, x, y, half)
+        if jog:
+            moved = self.pads(Pin(pin.group, pin.port, "met2", pin.polygon), x + jog, y, half)["met2"]
+            pads["met2"] = pads.get("met2", moved) + moved
+        column = x + jog
 
         # keep the added metal clear of the tile's other nets
         for layer, pad in pads.items():
@@ -225,21 +268,25 @@ class Router:
                 return False
         stub_half = max(half, um(STUB_WIDTH / 2))
         end_half = um(PAD / 2)
-        stub = kdb.Box(x - stub_half, min(y, track_y) - end_half, x + stub_half, max(y, track_y) + end_half)
+        stub = kdb.Box(column - stub_half, min(y, track_y) - end_half, column + stub_half,
+                       max(y, track_y) + end_half)
         if not self.met3_clear(stub, pin.net):
             return False
 
         # draw the via stack, the stub and its end on the track
         for layer, pad in pads.items():
             self.draw(layer, pad)
+            if layer in self.tile_metal:
+                self.tile_metal[layer].add(kdb.Polygon(pad))
         if pin.layer == "met1":
-            self.via_array("via", pads["met1"])
+            self.via_array("via", self.pads(pin, x, y, half)["met1"])
         if pin.layer in ("met1", "met2"):
-            self.via_array("via2", pads["met2"])
+            self.via_array("via2", self.pads(Pin(pin.group, pin.port, "met2", pin.polygon), column, y, half)["met2"])
         if pin.layer == "met4":
             self.via_array("via3", pads["met4"])
         self.draw("met3", stub)
-        self.via_array("via3", kdb.Box(x - stub_half, track_y - end_half, x + stub_half, track_y + end_half))
+        self.via_array("via3", kdb.Box(column - stub_half, track_y - end_half, column + stub_half,
+                                       track_y + end_half))
         self.placed_met3.append((stub, pin.net))
         return True
 
