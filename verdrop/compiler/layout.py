@@ -8,8 +8,7 @@ from verdrop.layout import DBU, LAYERS, um
 
 # Tile grid, in um
 COLUMN_GAP = 1.5
-ROW_GAP = 1.0
-CHANNEL_MARGIN = 0.6
+ROW_GAP = 1.5
 EDGE_REACH = 1.0
 
 # Routing on met3 stubs and met4 tracks, in um
@@ -27,8 +26,13 @@ WIDE_SPACE = {"met1": 0.28, "met2": 0.28, "met3": 0.40, "met4": 0.40}
 # Magic's spacing from a MIM plate to unrelated met3
 MIM_KEEP_OUT = 1.34
 STUB_WIDTH = 0.40
+# least stub length, for the 0.24 um2 least area of met3
+STUB_LEAST = 0.60
 TRACK_WIDTH = 0.40
 TRACK_SPACE = 0.30
+TRACK_STEP = 0.10
+# met4 tracks stay this far from a tile that draws met4, such as a MIM
+TRACK_KEEP_OUT = 0.5
 SEARCH_STEP = 0.05
 # least overlap of a pad that hangs outward over the edge of its pin
 OVERLAP = 0.05
@@ -270,6 +274,9 @@ class Router:
         end_half = um(PAD / 2)
         stub = kdb.Box(column - stub_half, min(y, track_y) - end_half, column + stub_half,
                        max(y, track_y) + end_half)
+        short = um(STUB_LEAST) - stub.height()
+        if short > 0:
+            stub = stub.enlarged(0, (short + 9) // 10 * 5)
         if not self.met3_clear(stub, pin.net):
             return False
 
@@ -291,18 +298,13 @@ class Router:
         return True
 
 
-def channel_of(rows):
-    """The channel that needs the least stub length for pins in these rows (channel k lies below row k)."""
-    best = None
-    for channel in range(min(rows), max(rows) + 2):
-        cost = sum(abs(channel - (row + 0.5)) for row in rows)
-        if best is None or cost < best[0] - 1e-9:
-            best = (cost, channel)
-    return best[1]
+def track_order(routed, widths):
+    """Wide nets first, then the nets that span the most pins."""
+    return sorted(routed, key=lambda net: (net not in widths, -len(routed[net]), net))
 
 
 def build_block(layout, description, tiles, connection, top=None):
-    """Place the tiles and route every net into a new cell; returns the cell and its figures."""
+    """Place the tiles and route every net into a new cell; returns the cell."""
     name = top.name if top else description.name
     cell = layout.create_cell(name)
     router = Router(layout, cell, description.widths)
@@ -318,32 +320,14 @@ def build_block(layout, description, tiles, connection, top=None):
             tile_x[tile.group.name] = x
             x += tile.box.width() + um(COLUMN_GAP)
             row_height[row] = max(row_height[row], tile.box.height())
+    row_y = [0]
+    for row in range(rows - 1):
+        row_y.append(row_y[-1] + row_height[row] + um(ROW_GAP))
+    height = row_y[-1] + row_height[-1]
 
-    # nets, their pins and channels
-    pins_of = {}
-    for tile in tiles:
-        for pin in tile.pins:
-            pin.net = connection[tile.group.name][pin.port]
-            pins_of.setdefault(pin.net, []).append((tile, pin))
-    routed = {net: pins for net, pins in pins_of.items() if len(pins) > 1 or net in description.ports}
-    channel = {net: channel_of([tile.group.place[1] for tile, _ in pins]) for net, pins in routed.items()}
-    tracks = {k: sorted(net for net in routed if channel[net] == k) for k in range(rows + 1)}
-    channel_height = [um(2 * CHANNEL_MARGIN + sum(width_of(net) + TRACK_SPACE for net in tracks[k]))
-                      if tracks[k] else um(ROW_GAP) for k in range(rows + 1)]
-
-    # place the rows and the tracks between them
-    row_y = []
-    y = channel_height[0]
-    for row in range(rows):
-        row_y.append(y)
-        y += row_height[row] + channel_height[row + 1]
-    track_y = {}
-    for k in range(rows + 1):
-        y = (row_y[k] - channel_height[k] if k < rows else row_y[-1] + row_height[-1]) + um(CHANNEL_MARGIN)
-        for net in tracks[k]:
-            half = um(width_of(net) / 2)
-            track_y[net] = y + half
-            y += 2 * half + um(TRACK_SPACE)
+    # place the tiles; met4 tracks keep off any tile that draws met4 of its own
+    track_keep_out = kdb.Region()
+    met4 = layout.find_layer(*LAYERS["met4"])
     for tile in tiles:
         row = tile.group.place[1]
         shift = kdb.Trans(tile_x[tile.group.name] - tile.box.left, row_y[row] - tile.box.bottom)
@@ -351,22 +335,59 @@ def build_block(layout, description, tiles, connection, top=None):
         router.add_tile_metal(tile, shift)
         for pin in tile.pins:
             pin.placed = pin.polygon.transformed(shift)
+        if met4 is not None and not tile.cell.bbox_per_layer(met4).empty():
+            track_keep_out.insert(tile.box.transformed(shift).enlarged(um(TRACK_KEEP_OUT), um(TRACK_KEEP_OUT)))
+
+    # nets and their pins
+    pins_of = {}
+    for tile in tiles:
+        for pin in tile.pins:
+            pin.net = connection[tile.group.name][pin.port]
+            pins_of.setdefault(pin.net, []).append((tile, pin))
+    routed = {net: pins for net, pins in pins_of.items() if len(pins) > 1 or net in description.ports}
+
+    # one met4 track a net over the tiles, as near the middle of its pins as it fits
+    left = -um(EDGE_REACH)
+    reach = um(JOG_FIRST + JOG_STEPS * SEARCH_STEP * 2 + PAD)
+    placed_tracks = []
+    track_y = {}
+    for net in track_order(routed, description.widths):
+        boxes = [pin.placed.bbox() for _, pin in routed[net]]
+        x1 = left if net in description.ports else min(box.left for box in boxes) - reach
+        x2 = max(box.right for box in boxes) + reach
+        middle = sorted(box.center().y for box in boxes)[len(boxes) // 2]
+        half = um(width_of(net) / 2)
+        space = um(TRACK_SPACE)
+        step = um(TRACK_STEP)
+        for k in range(2 * height // step + 2):
+            y = middle + (k + 1) // 2 * step * (1 if k % 2 else -1)
+            y -= y % 5
+            box = kdb.Box(x1, y - half, x2, y + half)
+            grown = box.enlarged(space, space)
+            if any(grown.overlaps(other) for other in placed_tracks):
+                continue
+            if not (kdb.Region(box) & track_keep_out).is_empty():
+                continue
+            break
+        else:
+            raise RoutingError(f"net {net}: no free row for its track")
+        placed_tracks.append(box)
+        track_y[net] = y
 
     # stubs, least flexible pins first, then the tracks
-    left = -um(EDGE_REACH)
-    reach = {}
+    xs_of = {}
     order = sorted(((tile, pin) for net in routed for tile, pin in routed[net]),
                    key=lambda item: item[1].placed.bbox().width())
     for tile, pin in order:
         placed = Pin(pin.group or tile.group.name, pin.port, pin.layer, pin.placed, pin.net)
         x = router.land(placed, track_y[pin.net], width_of(pin.net) if pin.net in description.widths
                         else STUB_WIDTH)
-        reach.setdefault(pin.net, []).append(x)
-    for net, xs in reach.items():
+        xs_of.setdefault(pin.net, []).append(x)
+    for net, xs in xs_of.items():
         half = um(width_of(net) / 2)
-        x1 = (left if net in description.ports else min(xs) - um(PAD / 2))
-        x2 = max(xs) + um(max(PAD, width_of(net)) / 2)
-        router.draw("met4", kdb.Box(x1, track_y[net] - half, x2, track_y[net] + half))
+        end = um(max(PAD, width_of(net)) / 2)
+        x1 = left if net in description.ports else min(xs) - end
+        router.draw("met4", kdb.Box(x1, track_y[net] - half, max(xs) + end, track_y[net] + half))
 
     # ports at the left edge, and joins of a top cell
     joined = top.join if top else {}
