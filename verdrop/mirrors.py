@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from verdrop import cells
-from verdrop.spice import ROOT, SimulationError, corners, model_library, run
+from verdrop.spice import SimulationError, corners, model_library, run
 
 CURRENTS = {"100n": 1e-7, "1u": 1e-6, "4u": 4e-6}
 OUT_DROP = 0.6

@@ -1,6 +1,6 @@
 # Tiled and routed layout of a block
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
@@ -60,7 +60,6 @@ class Tile:
     cell: kdb.Cell
     pins: list
     box: kdb.Box
-    obstacles: dict = field(default_factory=dict)
 
 
 def box_um(x1, y1, x2, y2):

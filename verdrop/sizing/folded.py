@@ -142,7 +142,7 @@ def loop_spice(v, cut, workdir, form="nested", start=1.0, stop=1e10, per_decade=
                   f"iprobe{prefix} 0 {prefix}{receive} dc 0 {current}"]
     drive, receive = BREAKS[cut]
     probes = {"tv": f"-v(v_{drive})/v(v_{receive})",
-              "ti": f"-i(vprobei_)/(i(vprobei_)+1)"}
+              "ti": "-i(vprobei_)/(i(vprobei_)+1)"}
     freq, out = run_ac(f"* folded current amplifier, {form} form, break at {cut}", lines, probes,
                        workdir, start, stop, per_decade)
     return freq, combine(out["tv"], out["ti"])
