@@ -21,10 +21,10 @@ At the time of writing, the guard ring generators, the unit-cell mirror
 generator (``verdrop_nmirror_8``, ``verdrop_pmirror_8`` and
 ``verdrop_pmirror_svt_8``, each with one diode unit and eight output units),
 the common-centroid pair, the native pass array, the divider ladder, the MIM
-load array, the layout rule script, the planted fault ``open_ring`` and the
-sizing code (``verdrop/sizing/``) are built. The compiler,
-the regulator and its benches do not exist yet, so every bench named in the
-last column is a later step. The sizing cases run in ``make test`` and print
+load array, the layout rule script, the planted fault ``open_ring``, the
+sizing code (``verdrop/sizing/``) and the placement compiler with the
+regulator's core and top cells are built. The regulator's benches do not
+exist yet, so every bench named in the last column is a later step. The sizing cases run in ``make test`` and print
 their figures.
 
 .. list-table:: Findings of the review of the regulator plan
@@ -80,9 +80,12 @@ their figures.
      - A core cell ``verdrop_ldo_core`` with sense pins VSENSE and ISENSE,
        which the top cell ``verdrop_ldo`` joins to VOUT by metal. The loop
        benches use the core (the architecture, section Cells and sense pins).
-     - Not built yet: compiler step, the core cell with sense pins. Then
-       vloop and iloop on the extracted core (no ``--schematic``), printing
-       ``pm_deg`` at all five corners.
+     - ``tests/test_compiler.py::test_top_joins_sense_pins_to_vout_by_metal``
+       (the compiled core keeps VSENSE, ISENSE and VOUT on three nets, and
+       ``verdrop_ldo`` joins them in met3 and met4), with drc, lvs and pex of
+       both cells in ``signoff run``. Not built yet: vloop and iloop on the
+       extracted core (no ``--schematic``), printing ``pm_deg`` at all five
+       corners.
    * - R4
      - A probe at node A measures both loops.
      - major

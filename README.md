@@ -16,6 +16,8 @@ Every primitive is a generator that writes the GDS and the SPICE subcircuit of a
 
 The benches load VOUT with `verdrop_cload`, a netlist of MIM units sized for `cload` at each corner's capacitor parameters. The mirror unit sizes are argued in `doc/mirrors.md`, the other primitives are described in `doc/primitives.md`, and the findings of the design reviews are in `doc/design_review.rst`.
 
+The regulator is compiled from one placement description, `designs/ldo/ldo.toml`, by `python -m verdrop.compiler`, which writes both the flat netlists (`designs/ldo/verdrop_ldo_core.spice` and `verdrop_ldo.spice`, committed) and the tiled, routed GDS. `verdrop_ldo_core` has the ports VIN, VOUT, VSS, VREF, VSENSE and ISENSE, and `verdrop_ldo` is the core with VSENSE and ISENSE joined to VOUT in metal. The compiler is described in `doc/compiler.md` and the circuit in `doc/regulator.md`.
+
 The regulator is sized by `verdrop/sizing/`: the Type III equations of the thesis with sympy, a small-signal model of the folded current amplifier solved by lcapy, and device sweeps of the kit's models at every corner. Each expression is checked against ngspice on a controlled-source netlist, and the first proposal is written to `designs/ldo/sizing.toml` for the compiler. `doc/sizing.md` gives the proposal, its reasons and its figures.
 
 ## Getting started
@@ -35,9 +37,9 @@ The first run makes `.venv` from `pyproject.toml` and installs the Python packag
 
 | Target | What it does |
 |---|---|
-| `make layouts` | writes `build/gds/*.gds` and `build/spice/*.spice` |
+| `make layouts` | writes `build/gds/*.gds` and `build/spice/*.spice`, and compiles the regulator into `build/ldo/` and `build/gds/` |
 | `make sizing` | sweeps the device fingers at every corner into `build/sizing/op/` and writes `build/sizing/sizing.toml` |
-| `make views` | copies the fresh netlists and sizing file over the committed ones in `designs/` |
+| `make views` | copies the fresh netlists, the regulator's netlists and the sizing file over the committed ones in `designs/` |
 | `make rules` | runs the ring and dummy check, `python -m verdrop.rules`, on every GDS |
 | `make test` | the layouts, the sizing sweeps, pytest, the rule check and the sign-off |
 | `make venv` | makes `.venv` from `pyproject.toml`, only when that file has changed |

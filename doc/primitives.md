@@ -12,9 +12,11 @@ Each primitive is a generator in `verdrop/primitives/` that draws the GDS with k
 | `verdrop_ra` | 20 segments, two dummies | A VSS | 279.62 |
 | `verdrop_rb` | 16 segments, two dummies | VIN B VSS | 235.32 |
 | `verdrop_pmirror_svt_8` | pfet_01v8 mirror, 1 diode and 8 output units of 2.0/1.0 um | IN OUT VIN VSS | 187.96 |
+| `verdrop_cap_10p` | four stacked cap_mim_m3_1 and cap_mim_m3_2 units of 24.85 um | C VSS | 3006.4 |
+| `verdrop_cap_5p` | four stacked units of 17.53 um | C VSS | 1614.6 |
 | `verdrop_mim_load` | four cap_mim_m3_1 units of 20 x 20 um, benches only | TOP BOT VSS | 2084.7 |
 
-The areas are the bounding boxes that `signoff run signoff/ldo.toml --only drc,lvs,pex` printed at commit b256e22, where every cell in the table passed DRC, LVS and extraction.
+The areas are the bounding boxes that `signoff run signoff/ldo.toml --only drc,lvs,pex` printed at commit b256e22 (the two capacitors at commit 572043b), where every cell in the table passed DRC, LVS and extraction. The single-transistor rows of the `device` primitive are signed off as parts of the regulator, because their sizes are the regulator's.
 
 ## Pass array
 
@@ -68,6 +70,16 @@ The benches load VOUT with `verdrop_cload`, a netlist-only subcircuit of 256 `sk
 
 `verdrop_mim_load` is the drawn form of the same unit: four 20 x 20 um units on one met3 plate, a met4 top plate over a full via3 array and a p-tap ring. It is signed off so that the load can be drawn, and it is never placed inside the regulator. Because signoff replaces a listed cell with its extraction in every bench, the benches use `verdrop_cload` through `[spice] include` in `signoff/ldo.toml`.
 
+## Single transistors
+
+`verdrop/primitives/device.py` draws one device of any number of parallel fingers (nfet_01v8_lvt, nfet_01v8, pfet_01v8_lvt or pfet_01v8) in one row, with the ports D G S VSS for NMOS and D G S W VSS for PMOS, where W is the n-well and its n-tap ring. Drain and source regions alternate, and each end of the row gets a dummy on an extra region of the end's own net, with its gate on the ring net. A dummy copies the finger length up to 1 um, because only the edge next to the end finger matters. The source bus runs below the row and the drain bus above it, both on met1, and every pin is a met1 box of at least 0.4 by 0.4 um. The finger length is limited to 20 um, because the kit's combined model library has no bin past that length.
+
+## Compensation capacitors
+
+C_G and C_Z of the regulator are stacked MIMs: a cap_mim_m3_1 unit (met3 under met4) and a cap_mim_m3_2 unit (met4 under met5) on one footprint, so a unit gives about 4 fF per um2. The shared met4 plate is the signal C, and the met3 and met5 plates are VSS, joined over the ring's right side. The kit's DRC decks allow capm2 over capm as long as each via3 field stays inside its capm2. Both kit models use the same `sw_cap_mim_ca` and `sw_cap_mim_dw`, and each cell is within 0.03% of its target at the nominal corner, which a one-point `.ac` in `tests/test_mimcap.py` agrees with to 1%. C is reached through a 1.5 um met4 tab on the left edge, outside the ring. Unrelated met3 and met4 are kept 1.34 um from the plates, as Magic asks.
+
+Note that Magic's extraction adds the met3 to met4 and met4 to met5 overlap capacitance of the plates to the kit's MIM model, 408 fF on `verdrop_cap_10p` and 210 fF on `verdrop_cap_5p`, so the extracted capacitors read about 4% high.
+
 ## Layout rule script
 
-`python -m verdrop.rules` checks every GDS for rings and dummies. Every transistor, resistor body (poly under the 66/13 marker) and MIM (capm) must lie inside a closed tap ring of its body type. At each end of every diffusion row the gate must belong to a dummy, whose source and drain are one net and whose gate is on a tap net. Resistor bars of equal length side by side form a row, and its first and last bar must each have both ends on a tap net. `tests/test_rules.py` removes an end dummy from a pass array, a ladder and a pair, leaves the outer region of a pass-array dummy without contacts, opens a ladder dummy's head, and opens the ring around a ladder and around the MIM tile. Each of these must fail, and every cell of `verdrop/cells.py` must pass.
+`python -m verdrop.rules` checks every GDS for rings and dummies. Every transistor, resistor body (poly under the 66/13 marker) and MIM (capm or capm2) must lie inside a closed tap ring of its body type. At each end of every diffusion row the gate must belong to a dummy, whose source and drain are one net and whose gate is on a tap net. Resistor bars of equal length side by side form a row, and its first and last bar must each have both ends on a tap net. `tests/test_rules.py` removes an end dummy from a pass array, a ladder and a pair, leaves the outer region of a pass-array dummy without contacts, opens a ladder dummy's head, and opens the ring around a ladder and around the MIM tile. Each of these must fail, and every cell of `verdrop/cells.py` must pass.
