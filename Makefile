@@ -10,6 +10,7 @@ export PYTHONPATH := $(CURDIR)
 GDS_DIR := build/gds
 SPICE_DIR := build/spice
 SIZING_DIR := build/sizing
+LDO_DIR := build/ldo
 
 .PHONY: all env venv layouts sizing views rules test pytest signoff characterise clean
 
@@ -29,9 +30,10 @@ $(STAMP): pyproject.toml | env
 
 venv: $(STAMP)
 
-# build every layout and netlist from source
+# build every layout and netlist from source, the regulator from its placement description
 layouts: $(STAMP)
 	$(PYTHON) -m verdrop.build --gds $(GDS_DIR) --spice $(SPICE_DIR)
+	$(PYTHON) -m verdrop.compiler designs/ldo/ldo.toml --spice $(LDO_DIR) --gds $(GDS_DIR)
 
 # sweep the device fingers at every corner and write the sizing file
 sizing: $(STAMP)
@@ -41,6 +43,7 @@ sizing: $(STAMP)
 # refresh the committed netlists and sizing file from a fresh build
 views: layouts sizing
 	cp $(SPICE_DIR)/*.spice designs/primitives/
+	cp $(LDO_DIR)/*.spice designs/ldo/
 	cp $(SIZING_DIR)/sizing.toml designs/ldo/sizing.toml
 
 rules: layouts
