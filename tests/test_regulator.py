@@ -1,0 +1,65 @@
+# Quick checks of the compiled regulator at its dc points and after a small load kick
+
+import math
+
+import pytest
+
+from verdrop.regulator import VREF, dc_point, kick, settled
+from verdrop.spice import SimulationError, corners
+
+# beta of verdrop_divider: FB after 6 of 12 equal segments
+BETA = 6 / 12
+# late ripple that counts as settled, against the 60 uA kick
+BAND_MV = 0.5
+
+
+def test_dc_point_at_tt_matches_the_hand_figures(tmp_path):
+    values = dc_point(corners()["tt"], 1.8, 0.0, tmp_path)
+    print(f"tt, 1.8 V, IL 0: VOUT {values['vout_v']:.4f} V (VREF / beta = {VREF / BETA:.4f} V), "
+          f"Iq {values['iq_ua']:.3f} uA from VIN, {values['iq_vss_ua']:.3f} uA into VSS, P {values['p_v']:.3f} V")
+    assert abs(values["vout_v"] - VREF / BETA) < 0.003
+    assert values["iq_ua"] <= 20
+    assert abs(values["iq_ua"] / values["iq_vss_ua"] - 1) < 0.01
+
+
+def test_dc_point_at_full_load_leaves_room_for_m5(tmp_path):
+    values = dc_point(corners()["tt"], 1.6, 5e-3, tmp_path)
+    print(f"tt, 1.6 V, 5 mA: VOUT {values['vout_v']:.4f} V, P {values['p_v']:.3f} V")
+    assert 1.14 <= values["vout_v"] <= 1.26
+    assert values["p_v"] <= 1.6 - 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="a second dc point, see tests/misses.md")
+def test_dc_point_at_fs_hot_full_load_regulates(tmp_path):
+    values = dc_point(corners()["fs_hot"], 1.6, 5e-3, tmp_path)
+    print(f"fs_hot, 1.6 V, 5 mA: VOUT {values['vout_v']:.4f} V, P {values['p_v']:.3f} V, FB {values['fb_v']:.4f} V")
+    assert 1.14 <= values["vout_v"] <= 1.26
+
+
+def test_light_load_kick_settles(tmp_path):
+    ripple = kick(corners()["tt"], 1.8, 10e-6, "300p", tmp_path)
+    print(f"tt, 1.8 V, 10 uA, 300 pF: {ripple:.3f} mV peak to peak 7 to 11 us after the kick")
+    assert settled(ripple, BAND_MV)
+
+
+@pytest.mark.xfail(strict=True, reason="the current loop keeps ringing at 5 mA, see tests/misses.md")
+def test_full_load_kick_settles(tmp_path):
+    ripple = kick(corners()["tt"], 1.8, 5e-3, "50p", tmp_path)
+    print(f"tt, 1.8 V, 5 mA, 50 pF: {ripple:.3f} mV peak to peak 7 to 11 us after the kick")
+    assert settled(ripple, BAND_MV)
+
+
+@pytest.mark.parametrize("ripple, inside", [(0.5, True), (0.501, False), (0.0, True)])
+def test_band_edges(ripple, inside):
+    assert settled(ripple, BAND_MV) is inside
+
+
+@pytest.mark.parametrize("ripple, band", [(math.nan, BAND_MV), (-0.1, BAND_MV), ("0.2", BAND_MV), (0.2, 0.0)])
+def test_garbled_ripple_cannot_be_judged(ripple, band):
+    with pytest.raises(ValueError):
+        settled(ripple, band)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        dc_point(corners()["tt"], 1.8, 0.0, tmp_path, core=tmp_path / "absent.spice")
