@@ -131,7 +131,7 @@ class Obstacles:
 
 
 class Router:
-    """Met3 stubs from every pin to one met4 track of its net in a channel between tile rows."""
+    """Met3 stubs from every pin to one met4 track of its net, over the tiles."""
 
     def __init__(self, layout, cell, widths):
         self.layout = layout

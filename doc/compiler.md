@@ -17,7 +17,7 @@ python -m verdrop.compiler designs/ldo/ldo.toml --spice build/ldo --gds build/gd
 | `[units.NAME]` | `device`, `w`, `l` | a unit size in um, named by the groups |
 | `[[group]]` | `name`, `primitive`, `unit`, `count`, `place` | one tile: a primitive generator, its unit, its count and its `[column, row]` in the tile grid |
 | `[nets]` | `NET = ["group.PORT", ...]` | every port of every group on exactly one net, and a block port by its own name |
-| `[routing]` | `width = {NET = um}` | tracks wider than the default 0.4 um, for the supply and output nets |
+| `[routing]` | `width = {NET = um}` | tracks and stubs wider than the default 0.4 um, for the supply and output nets |
 
 The primitives and what their count means:
 
@@ -50,6 +50,6 @@ Each group's generator writes its subcircuit with one line per finger, unit or s
 
 Each group is drawn by its generator as a tile cell named `BLOCK_GROUP`, with its own rings and dummies. The tile's labels are read to find each port's pin (the merged metal under the label) and are then removed, so that only the block's own ports carry labels in the flat layout. Each row of the grid is packed from the left in column order, with the tiles 1.5 um apart and bottom aligned, so a wide or tall tile only widens or raises its own row.
 
-Between the rows and above and below them lie routing channels. Every net gets one horizontal met4 track in the channel nearest its pins. From each pin a via stack rises to met3, and a vertical met3 stub runs from the pin to its track, over any tile that holds no met3 of its own. The router lands each pad where it clears the tile's other nets by the metal spacing (0.28 um from metal wider than 3 um), letting a pad hang over a narrow strap or a ring by all but 0.05 um, and it keeps stubs of different nets 0.3 um apart. A pin it cannot reach stops the compiler with the pin's name. Block ports end on met4 at the left edge, where they carry their labels. In a top cell each join is a met3 strap with via3 at both ends between the two tracks, left of the block.
+The tiles draw nothing above met2 except the MIM capacitors, so the routing runs over them. Every net gets one horizontal met4 track, placed as near the middle of its pins as it fits beside the other tracks, 0.3 um apart, and at least 0.5 um from any tile that draws met4 of its own. Wide nets (the supply and output) are placed first. From each pin a via stack rises to met3, and a vertical met3 stub runs from the pin to its track. The router lands each pad where it clears the tile's other metal by the metal spacing (0.28 um from metal wider than 3 um), letting a pad hang over a narrow strap or a ring by all but 0.05 um, and it keeps every stub 0.3 um from every other stub and 1.34 um from any MIM plate. Where no straight column is free, it jogs on met2 to the nearest free one. A pin it cannot reach, or a track with no free row, stops the compiler with the pin's or net's name. Block ports end on met4 at the left edge, where they carry their labels. In a top cell each join is a met3 strap with via3 at both ends between the two tracks, left of the block.
 
 Changing one group's count changes that group's device lines and that tile's gates by the same number and leaves every other tile as it was, shape for shape (`tests/test_compiler.py::test_one_count_changes_one_group_only`). The routing over the tiles follows the new tile sizes.
