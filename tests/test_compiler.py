@@ -50,6 +50,10 @@ def test_missing_file_fails(tmp_path):
     (('A = ["m1.IN", "ra.A"]', 'A = ["m1.IN", "ra.A", "xx.IN"]'), "A", "no group xx"),
     (('join = {A = "VOUT"}', 'join = {A = "B"}'), "join", "must join two different ports"),
     (('unit = "nunit"\ncount = 2', 'unit = "rseg"\ncount = 2'), "m1", "primitive mirror takes"),
+    (('place = [1, 0]', 'place = [-1, 0]'), "place", "whole numbers from 0"),
+    (('place = [1, 0]', 'place = [1, 0, 0]'), "place", "must be [column, row]"),
+    (('[nets]', '[routing]\nwidth = {VIN = 0}\n\n[nets]'), "width", "is not a width"),
+    (('[nets]', '[routing]\nwidth = {NOPE = 1.0}\n\n[nets]'), "width", "is not a net"),
 ])
 def test_inconsistent_description_fails(change, field, words, tmp_path):
     text = SMALL.read_text()

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from verdrop.regulator import VREF, dc_point, kick, settled
+from verdrop.regulator import VREF, dc_point, kick, settled, true_point
 from verdrop.spice import SimulationError, corners
 
 # beta of verdrop_divider: FB after 6 of 12 equal segments
@@ -63,3 +63,26 @@ def test_garbled_ripple_cannot_be_judged(ripple, band):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(SimulationError):
         dc_point(corners()["tt"], 1.8, 0.0, tmp_path, core=tmp_path / "absent.spice")
+
+
+POINT = {"fb_v": 0.6, "p_v": 0.9, "z_v": 0.9}
+
+
+@pytest.mark.parametrize("changes, true", [
+    ({}, True),
+    ({"z_v": 0.9 - 0.00099}, True),
+    ({"z_v": 0.9 - 0.00101}, False),
+    ({"z_v": 0.9 + 0.00101}, False),
+    ({"fb_v": 0.0}, True),
+    ({"fb_v": -0.001}, False),
+    ({"fb_v": 1.8}, True),
+    ({"fb_v": 1.801}, False),
+])
+def test_false_point_edges(changes, true):
+    assert true_point({**POINT, **changes}, 1.8) is true
+
+
+@pytest.mark.parametrize("values", [{"fb_v": 0.6, "p_v": 0.9}, {**POINT, "z_v": math.nan}, {**POINT, "p_v": "n/a"}])
+def test_garbled_point_cannot_be_judged(values):
+    with pytest.raises(SimulationError):
+        true_point(values, 1.8)

@@ -42,11 +42,21 @@ def dc_point(corner, vin, load, workdir, core=CORE):
         ".end"]
     values = run("\n".join(lines) + "\n", workdir, ["vout_v", "iq_ua", "iq_vss_ua", "p_v", "fb_v", "z_v"],
                  timeout=300)
-    # a true dc point has every node between the rails and no current in the lead network
-    if not 0.0 <= values["fb_v"] <= vin or abs(values["p_v"] - values["z_v"]) > 1e-3:
+    if not true_point(values, vin):
         raise SimulationError(f"{corner['name']}: false dc point, FB at {values['fb_v']:.4g} V, "
                               f"P - Z = {values['p_v'] - values['z_v']:.3g} V")
     return values
+
+
+def true_point(values, vin, lead_mv=1.0):
+    """A true dc point has FB between the rails and no current in the lead network (P equal to Z)."""
+    try:
+        fb, p, z = (float(values[name]) for name in ("fb_v", "p_v", "z_v"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"cannot judge the dc point {values!r}") from error
+    if fb != fb or p != p or z != z:
+        raise SimulationError(f"cannot judge the dc point {values!r}")
+    return 0.0 <= fb <= vin and abs(p - z) <= lead_mv * 1e-3
 
 
 def kick(corner, vin, load, cload, workdir, core=CORE, step=5e-9, stop=12e-6):
