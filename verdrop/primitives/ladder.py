@@ -128,6 +128,8 @@ class LadderSpec:
 
 # The unit is 99.99 kOhm, 7376 ohm per um of l - 0.0592 um plus two heads of 111.9 ohm
 UNIT_LENGTH = 13.585
+
+
 def netlist(spec):
     """SPICE subcircuit of the ladder, one line a segment."""
     spec.check()
