@@ -11,8 +11,11 @@ GDS_DIR := build/gds
 SPICE_DIR := build/spice
 SIZING_DIR := build/sizing
 LDO_DIR := build/ldo
+PEX_DIR := build/pex
+PEX_CELLS := verdrop_ldo verdrop_ldo_core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all env venv layouts sizing views rules test pytest signoff characterise clean
+.PHONY: all env venv layouts extract sizing views rules test pytest signoff characterise pexcompare clean
 
 all: layouts sizing rules signoff
 
@@ -35,6 +38,18 @@ layouts: $(STAMP)
 	$(PYTHON) -m verdrop.build --gds $(GDS_DIR) --spice $(SPICE_DIR)
 	$(PYTHON) -m verdrop.compiler designs/ldo/ldo.toml --spice $(LDO_DIR) --gds $(GDS_DIR)
 
+# extract the regulator with capacitance everywhere and wire resistance on VIN and VOUT only
+extract: layouts
+	@mkdir -p $(PEX_DIR)
+	@for cell in $(PEX_CELLS); do \
+		echo "extracting $$cell"; \
+		PEX_CELL=$$cell PEX_GDS=$(GDS_DIR)/$$cell.gds PEX_SCHEMATIC=designs/ldo/$$cell.spice \
+		PEX_OUT=$(PEX_DIR)/$$cell.spice PEX_WORK=$(PEX_DIR)/$$cell \
+		magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract.tcl </dev/null >$(PEX_DIR)/$$cell.log 2>&1 \
+			|| { tail -n 20 $(PEX_DIR)/$$cell.log; exit 1; }; \
+		grep '^extract:' $(PEX_DIR)/$$cell.log; \
+	done
+
 # sweep the device fingers at every corner and write the sizing file
 sizing: $(STAMP)
 	$(PYTHON) -m verdrop.sizing.devices --out $(SIZING_DIR)/op
@@ -49,12 +64,12 @@ views: layouts sizing
 rules: layouts
 	$(PYTHON) -m verdrop.rules $(GDS_DIR)/*.gds
 
-pytest: $(STAMP) sizing
+pytest: $(STAMP) layouts sizing
 	$(PYTHON) -m pytest -v -s tests
 
 test: layouts sizing pytest rules signoff
 
-signoff: layouts sizing
+signoff: layouts sizing extract
 	$(SIGNOFF) run signoff/ldo.toml
 
 characterise: layouts sizing
@@ -63,6 +78,14 @@ characterise: layouts sizing
 	$(PYTHON) -m verdrop.sizing.facts
 	$(PYTHON) -m verdrop.passdc
 	$(PYTHON) -m verdrop.passdc --extracted
+
+# own extraction against sign-off's rc extraction and the schematic, outside CI; the extracted
+# lines come out of a copy of the configuration, or signoff extract would return the own netlist
+pexcompare: $(STAMP) extract
+	@mkdir -p build
+	grep -v '^extracted = ' signoff/ldo.toml > build/ldo_rc.toml
+	$(SIGNOFF) extract build/ldo_rc.toml verdrop_ldo
+	$(PYTHON) -m verdrop.regulator.pexcompare --corners tt fs_hot --out build/pexcompare
 
 clean:
 	rm -rf build

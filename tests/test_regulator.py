@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from verdrop.regulator import VREF, dc_point, kick, settled, true_point
-from verdrop.spice import SimulationError, corners
+from verdrop.regulator import VREF, dc_point, kick, run_bench, settled, true_point
+from verdrop.spice import ROOT, SimulationError, corners, model_library
 
 # beta of verdrop_divider: FB after 6 of 12 equal segments
 BETA = 6 / 12
@@ -20,6 +20,18 @@ def test_dc_point_at_tt_matches_the_hand_figures(tmp_path):
     assert abs(values["vout_v"] - VREF / BETA) < 0.003
     assert values["iq_ua"] <= 20
     assert abs(values["iq_ua"] / values["iq_vss_ua"] - 1) < 0.01
+
+
+def test_dc_bench_after_power_up_agrees_with_the_operating_point(tmp_path):
+    cells = [ROOT / "designs" / "ldo" / "verdrop_ldo.spice", ROOT / "designs" / "ldo" / "verdrop_ldo_core.spice",
+             ROOT / "designs" / "primitives" / "verdrop_cload.spice"]
+    bench = run_bench("dc", cells, {"vdd": 1.8, "iload": 0}, tmp_path / "bench",
+                      header=[f".lib {model_library()} tt", ".temp 27"])
+    point = dc_point(corners()["tt"], 1.8, 0.0, tmp_path / "op")
+    print(f"tt, 1.8 V, IL 0: dc bench {bench['vout_v']:.5f} V and {bench['iq_ua']:.3f} uA, "
+          f"op {point['vout_v']:.5f} V and {point['iq_ua']:.3f} uA")
+    assert abs(bench["vout_v"] - point["vout_v"]) < 0.5e-3
+    assert bench["iq_ua"] == pytest.approx(point["iq_ua"], rel=0.01)
 
 
 def test_dc_point_at_full_load_leaves_room_for_m5(tmp_path):

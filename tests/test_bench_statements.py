@@ -1,0 +1,155 @@
+# Measurement statements of the dc and step benches, on stand-in regulators
+
+from pathlib import Path
+
+import pytest
+
+from verdrop.regulator import printed_figures, run_bench
+from verdrop.spice import SimulationError
+
+CASES = Path(__file__).resolve().parent / "cases"
+LOAD = CASES / "standin_cload.spice"
+
+
+def step(case, tmp_path):
+    figures = run_bench("step", [CASES / f"step_{case}.spice", LOAD], {"vdd": 1.6, "cload": "50p"}, tmp_path)
+    shown = {name: figures.get(name) for name in ("undershoot_mv", "overshoot_mv", "drop_raw_mv", "rise_raw_mv",
+                                                   "rise_after_step_mv", "drop_after_release_mv", "train_settled",
+                                                   "false_point")}
+    print(f"step_{case}: {shown}")
+    return figures
+
+
+def dc(case, tmp_path, load="1m"):
+    figures = run_bench("dc", [CASES / f"dc_{case}.spice", LOAD], {"vdd": 1.6, "iload": load}, tmp_path)
+    shown = {name: figures.get(name) for name in ("vout_v", "iq_ua", "vout_read_v", "iq_read_ua", "drift_mv",
+                                                   "false_point")}
+    print(f"dc_{case}, IL {load}: {shown}")
+    return figures
+
+
+# step train
+
+@pytest.mark.parametrize("case", ["deep_first", "deep_last"])
+def test_worst_of_two_unequal_deviations_in_either_order(case, tmp_path):
+    figures = step(case, tmp_path)
+    assert figures["undershoot_mv"] == pytest.approx(80, abs=0.01)
+    assert figures["overshoot_mv"] == pytest.approx(90, abs=0.01)
+    assert figures["rise_after_step_mv"] == pytest.approx(40, abs=0.01)
+    assert figures["drop_after_release_mv"] == pytest.approx(45, abs=0.01)
+    assert figures["drop_raw_mv"] == figures["undershoot_mv"]
+    assert figures["rise_raw_mv"] == figures["overshoot_mv"]
+
+
+def test_each_edge_is_measured_from_the_dc_value_before_it(tmp_path):
+    figures = step("deep_first", tmp_path)
+    assert figures["drop_r3_mv"] == pytest.approx(80, abs=0.01)
+    assert figures["drop_r5_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["rise_f2_mv"] == pytest.approx(90, abs=0.01)
+    assert figures["rise_f4_mv"] == pytest.approx(60, abs=0.01)
+
+
+def test_residue_inside_the_band_settles(tmp_path):
+    figures = step("band_inside", tmp_path)
+    assert figures["train_settled"] == 1
+    assert figures["attempts"] == 1
+    assert figures["undershoot_mv"] == pytest.approx(70, abs=0.01)
+    assert figures["settle_r3_us"] < 1
+
+
+def test_residue_just_past_the_band_leaves_the_figures_missing(tmp_path):
+    figures = step("band_outside", tmp_path)
+    assert figures["train_settled"] == 0
+    assert "undershoot_mv" not in figures and "overshoot_mv" not in figures
+    assert figures["drop_raw_mv"] == pytest.approx(70, abs=0.01)
+    assert figures["settle_r3_us"] > 11
+
+
+def test_ringing_to_the_end_leaves_the_figures_missing(tmp_path):
+    figures = step("rings", tmp_path)
+    assert figures["train_settled"] == 0
+    assert "undershoot_mv" not in figures and "overshoot_mv" not in figures
+    assert figures["rise_raw_mv"] == pytest.approx(10, abs=0.1)
+
+
+@pytest.mark.parametrize("case, settled", [("early_powerup", 1), ("late_powerup", 0)])
+def test_power_up_must_hold_for_10_us_before_the_first_edge(case, settled, tmp_path):
+    figures = step(case, tmp_path)
+    assert figures["train_settled"] == settled
+    assert ("undershoot_mv" in figures) == bool(settled)
+
+
+def test_current_fed_back_into_vin_leaves_the_figures_missing(tmp_path):
+    figures = step("feeds_vin", tmp_path)
+    assert figures["train_settled"] == 1
+    assert figures["false_point"] == 1
+    assert figures["attempts"] == 3
+    assert "undershoot_mv" not in figures and "overshoot_mv" not in figures
+
+
+def test_garbled_waveform_fails_the_step_run(tmp_path):
+    with pytest.raises(SimulationError):
+        step("garbled", tmp_path)
+
+
+def test_missing_cell_fails_the_step_run(tmp_path):
+    with pytest.raises(SimulationError):
+        step("absent", tmp_path)
+
+
+# dc point
+
+@pytest.mark.parametrize("case, farthest", [("high_first", 1.23), ("low_first", 1.23), ("low_deeper", 1.17)])
+def test_vout_is_the_sample_farthest_from_nominal(case, farthest, tmp_path):
+    figures = dc(case, tmp_path)
+    assert figures["attempts"] == 1
+    assert figures["vout_v"] == pytest.approx(farthest, abs=1e-6)
+
+
+@pytest.mark.parametrize("load", ["0", "1m", "5m"])
+def test_iq_is_the_supply_current_less_the_load(load, tmp_path):
+    figures = dc("high_first", tmp_path, load)
+    assert figures["iq_ua"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case, printed", [("drift_inside", True), ("drift_outside", False)])
+def test_mean_must_hold_within_1_mv(case, printed, tmp_path):
+    figures = dc(case, tmp_path)
+    assert figures["drift_mv"] == pytest.approx(0.95 if printed else 1.05, abs=0.005)
+    assert ("vout_v" in figures) is printed
+    assert ("iq_ua" in figures) is printed
+
+
+def test_current_fed_back_into_vin_leaves_the_dc_figures_missing(tmp_path):
+    figures = dc("feeds_vin", tmp_path)
+    assert figures["false_point"] == 1
+    assert figures["attempts"] == 3
+    assert "vout_v" not in figures and "iq_ua" not in figures
+
+
+def test_garbled_waveform_fails_the_dc_run(tmp_path):
+    with pytest.raises(SimulationError):
+        dc("garbled", tmp_path)
+
+
+def test_missing_cell_fails_the_dc_run(tmp_path):
+    with pytest.raises(SimulationError):
+        dc("absent", tmp_path)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run_bench("nodeck", [LOAD], {"vdd": 1.6}, tmp_path)
+
+
+# printed figures
+
+def test_figures_are_read_from_echo_and_meas_lines():
+    text = "Note: a line\nvout_v = 1.2\ndc_none             =  1.199e+00 from=  1.58e-04 to=  1.6e-04\nlabel = open\n"
+    assert printed_figures(text) == {"vout_v": 1.2, "dc_none": 1.199}
+
+
+@pytest.mark.parametrize("text", ["vout_v = 1.2\nvout_v = 1.3\n", "vout_v = nan\n", "iq_ua = inf\n"])
+def test_a_figure_printed_twice_or_not_finite_fails(text):
+    with pytest.raises(SimulationError):
+        printed_figures(text)
