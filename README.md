@@ -18,6 +18,8 @@ The benches load VOUT with `verdrop_cload`, a netlist of MIM units sized for `cl
 
 The regulator is compiled from one placement description, `designs/ldo/ldo.toml`, by `python -m verdrop.compiler`, which writes both the flat netlists (`designs/ldo/verdrop_ldo_core.spice` and `verdrop_ldo.spice`, committed) and the tiled, routed GDS. `verdrop_ldo_core` has the ports VIN, VOUT, VSS, VREF, VSENSE and ISENSE, and `verdrop_ldo` is the core with VSENSE and ISENSE joined to VOUT in metal. The compiler is described in `doc/compiler.md` and the circuit in `doc/regulator.md`.
 
+The regulator is judged by two ngspice benches on its extracted netlist at the five corners of the specification. `benches/dc.sp` powers the regulator up with a 1 us VIN ramp, holds the load of the row and reads VOUT and Iq after 200 us, and `benches/step.sp` drives a train of 0 to 5 mA load edges with re-steps at 100 ns to 5 us after a release and prints the worst undershoot and overshoot once every checked window has settled. The extracted netlist is the project's own (`make extract`, `scripts/extract.tcl`): Magic's capacitance everywhere and wire resistance on VIN and VOUT only, which sign-off accepts in place of its own and which simulates about three times faster. The benches, their reading rules and their figures are in `doc/regulator.md`.
+
 The regulator is sized by `verdrop/sizing/`: the Type III equations of the thesis with sympy, a small-signal model of the folded current amplifier solved by lcapy, and device sweeps of the kit's models at every corner. Each expression is checked against ngspice on a controlled-source netlist, and the first proposal is written to `designs/ldo/sizing.toml` for the compiler. `doc/sizing.md` gives the proposal, its reasons and its figures.
 
 ## Getting started
@@ -38,11 +40,13 @@ The first run makes `.venv` from `pyproject.toml` and installs the Python packag
 | Target | What it does |
 |---|---|
 | `make layouts` | writes `build/gds/*.gds` and `build/spice/*.spice`, and compiles the regulator into `build/ldo/` and `build/gds/` |
+| `make extract` | extracts `verdrop_ldo` and `verdrop_ldo_core` into `build/pex/` with `scripts/extract.tcl`, wire resistance on VIN and VOUT only |
 | `make sizing` | sweeps the device fingers at every corner into `build/sizing/op/` and writes `build/sizing/sizing.toml` |
 | `make views` | copies the fresh netlists, the regulator's netlists and the sizing file over the committed ones in `designs/` |
 | `make rules` | runs the ring and dummy check, `python -m verdrop.rules`, on every GDS |
-| `make test` | the layouts, the sizing sweeps, pytest, the rule check and the sign-off |
+| `make test` | the layouts, the sizing sweeps, pytest, the rule check, the extraction and the sign-off |
 | `make venv` | makes `.venv` from `pyproject.toml`, only when that file has changed |
+| `make pexcompare` | runs the op at 5 mA and one load step at tt and fs_hot on the schematic, sign-off's rc extraction and the own extraction, and fails if the own one differs from sign-off's by more than 0.5 mV in VOUT or 5 mV in undershoot, outside CI |
 | `make characterise` | mirror gain and leakage, every loop figure of the sizing proposal, the device-facts table and the pass array's gate voltages on the extracted cells, at the five corners, outside CI |
 
 ## Layout rule script
@@ -54,5 +58,6 @@ Extraction cannot see a guard ring or a dummy, so `python3 -m verdrop.rules FILE
 | Fault | Patch | Must fail |
 |---|---|---|
 | `open_ring` | `tests/faults/open_ring.patch` drops one segment of every guard ring | `make rules` |
+| `half_pass_fingers` | `tests/faults/half_pass_fingers.patch` cuts the pass array from 40 to 20 fingers | `spec:vout` (1.6 V and 5 mA at fs_hot) |
 
 Signoff plants each fault in a copy of the project and checks that the named command fails.

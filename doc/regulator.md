@@ -1,6 +1,6 @@
 # Regulator core
 
-`verdrop_ldo_core` is the folded current-amplifier regulator of the architecture, built from the project's primitives and compiled from `designs/ldo/ldo.toml`. Its sizes follow the sizing proposal (`doc/sizing.md`). `verdrop_ldo` is the same core with VSENSE and ISENSE joined to VOUT in metal, and every bench except the two loop benches will use it.
+`verdrop_ldo_core` is the folded current-amplifier regulator of the architecture, built from the project's primitives and compiled from `designs/ldo/ldo.toml`. Its sizes follow the sizing proposal (`doc/sizing.md`). `verdrop_ldo` is the same core with VSENSE and ISENSE joined to VOUT in metal, and every bench except the two loop benches uses it.
 
 | Port | Use |
 |---|---|
@@ -38,26 +38,116 @@ The error amplifier is a symmetrical OTA with cascodes on both output stacks. It
 
 The placement description packs the groups in eight rows: the pass array, mirror 2, the floor source and the sensor at the bottom, with the pass array at the left where VIN and VOUT enter, then the sensor copies and mirror 1, the bias generator, the error amplifier, the ladders with C_Z, and C_G across the top. VIN and VOUT run on 2 um met4 tracks. `signoff run signoff/ldo.toml` passes drc, lvs and pex (with wire resistance) on both cells, and prints 11,349 um2 for the core and 11,632 um2 for `verdrop_ldo`, against the 12,000 um2 bar, at commit de3a661.
 
+## Extracted netlist for the benches
+
+The benches run on `build/pex/verdrop_ldo.spice`, which `make extract` writes with `scripts/extract.tcl`. The script flattens the cell, extracts every device and every capacitance with Magic, and adds wire resistance only on VIN and VOUT, the two nets that carry the load current. `signoff/ldo.toml` names this netlist as the `extracted` view of both regulator cells, and sign-off's pex check accepts it because it matches the schematic and holds all of Magic's capacitance.
+
+Sign-off's own extraction with `parasitics = "rc"` holds 51,329 resistors, 46,313 of them on the VSS guard rings and taps, which carry microamperes. A load step on it runs at about 13 s per simulated microsecond with KLU, which rules out a train of tens of microseconds at 20 points. The own extraction has 11,996 resistors (10,779 on VIN, 1,217 on VOUT) and 542 capacitors, 1,437.65 fF in all, the same total as Magic gives with no resistance at all.
+
+`make pexcompare` holds the two extractions against each other at one point of each kind, an op at 5 mA and one 0 to 5 mA step with a 100 ns edge on a plain 50 pF capacitor, and fails if the own netlist differs from sign-off's by more than 0.5 mV in VOUT or 5 mV in undershoot. Its run on the tree of commit 1452e2b with this change uncommitted gave:
+
+| Corner | Netlist | VOUT at 5 mA | Undershoot | Step run | Resistors | Capacitors |
+|---|---|---|---|---|---|---|
+| tt | schematic | 1.199879 V | 426.0 mV | 7.0 s | 0 | 0 |
+| tt | sign-off rc | 1.199777 V | 476.6 mV | 46.7 s | 51,329 | 1,479 |
+| tt | own | 1.199926 V | 478.0 mV | 12.0 s | 11,996 | 542 |
+| fs_hot | schematic | 1.200602 V | 489.7 mV | 5.2 s | 0 | 0 |
+| fs_hot | sign-off rc | 1.200468 V | 593.0 mV | 42.4 s | 51,329 | 1,479 |
+| fs_hot | own | 1.200619 V | 591.6 mV | 13.9 s | 11,996 | 542 |
+
+The own netlist lies within 0.15 mV of sign-off's in VOUT and 1.4 mV in undershoot, at a third to a quarter of the run time. The capacitance, not the wire resistance, is what separates the schematic from both extractions. Note that the VSS pieces are not the only saving: sign-off's netlist also carries about 1,900 resistors on inner nets, while its VIN is merged more coarsely than Magic's `extresist` does it.
+
+Two habits of Magic 8.3.629 are handled in the script. After `extresist` it keeps a net's whole capacitance on the net's first node and adds the pieces' own share on top, which counted the ground capacitance of VIN twice (352.5 fF instead of 167.3 fF), so the script clears the pieces' share. Where Magic drops a net's first node (`killnode`, seen on unlabelled nets and whenever `extresist threshold` is set), the net loses its coupling capacitance and VOUT came loose from its port, so the script stops. The netlist is not the same byte for byte from one Magic run to the next, because terminal numbers and the order of the capacitors change, while the circuit does not. Inner nets keep Magic's names, so a bench can probe only the ports.
+
+## Benches
+
+Both benches instantiate `verdrop_ldo` with VSS on ground and VREF an ideal 0.6 V source outside the block, and both start from a power-up, a 1 us VIN ramp from 0 V, because an operating point of the full netlist can land on a second or a false point (see Known problems).
+
+`benches/dc.sp` loads VOUT with a current sink of exactly `iload` above 0.3 V, which falls to zero below 0.3 V as a saturated transistor sink would, and with 50 pF of bench load. It reads the point in the 20 us up to 200 us, where the slowest power-up had been within 1 mV for 70 us. The figures are:
+
+| Figure | Meaning |
+|---|---|
+| `vout_v` | the sample in the read window farthest from the nominal 1.2 V, so that a ripple counts against either bound |
+| `iq_ua` | the mean VIN current less the mean load current in the read window |
+| `drift_mv`, `ripple_mv` | the change of the mean of VOUT from the 20 us before, and its peak to peak in the read window |
+| `t_settle_us` | the last time VOUT stood more than 1 mV from its final mean |
+| `attempts`, `false_point` | see below |
+
+`vout_v` and `iq_ua` are printed only when the mean moved less than 1 mV, so a point that is still drifting leaves the rows missed.
+
+`benches/step.sp` loads VOUT with `verdrop_cload` at `cload`, waits 160 us after the power-up, and drives the train written as a table in the deck: a 0 to 5 mA edge from rest, a release after 12 us, a second edge after another 12 us, then re-steps at 100 ns, 300 ns, 1 us and 5 us after the end of a release, each held for 12 us, and a last release. Every edge takes 100 ns. The dc values are the mean of VOUT over the 2 us before the first edge (no load) and before the first release (5 mA), and every deviation is taken from the dc value of the load before its edge. A checked window has settled when VOUT lies within 2 mV of the dc value of its new load for its last 2 us, and the power-up must have held within 2 mV for the 10 us before the first edge. The windows after each rising edge, after the first release and after the last release are checked.
+
+| Figure | Meaning |
+|---|---|
+| `undershoot_mv`, `overshoot_mv` | the worst drop after a rising edge and the worst rise after a release, printed only when every checked window has settled |
+| `drop_raw_mv`, `rise_raw_mv` | the same, printed whether or not the train settled |
+| `rise_after_step_mv`, `drop_after_release_mv` | the worst rise after a rising edge and the worst drop after a release |
+| `drop_r1_mv` to `drop_r6_mv`, `rise_f1_mv` to `rise_f6_mv` | the deviation after each edge |
+| `settle_up_us`, `settle_r1_us` and the others | the time from the edge to the last sample outside the band, for each checked window |
+| `train_settled`, `attempts`, `false_point` | see below |
+
+The dip after an edge bottoms out about 35 ns after the edge starts. The deck runs with `reltol=1e-4` and `trtol=1` and a 1 us ceiling on the time step, which found the depth of that dip within 0.7 mV of a run with a 1 ns ceiling on the schematic at tt and 1.6 V, and within 1.1 mV (own extraction) and 3.7 mV (schematic and sign-off's netlist) at tt and 1.8 V, at a tenth of the time. Those comparisons were made with scratch decks that are not kept.
+
+The res_xhigh_po body model of the kit loses resistance above some 90 V across a segment and turns negative beyond. A transient step can land on that branch, with nodes inside a ladder at hundreds of volts, and stay there, because it satisfies the circuit's equations. Such a state was seen three times while the benches were written: once at sf_cold with a 200 ns ceiling (node B at 2.5 V, VOUT 0.878 V), once at tt with a 100 ns ceiling (Z at -55 kV, VOUT 1.785 V) and once in a mismatch sample at tt, 2.0 V and 5 mA with the 1 us ceiling (VOUT 1.906 V). In the last two the block fed current back into VIN, which no real point can do. Both benches therefore judge a run false when VIN supplies less than the load (in the step bench, when VIN sinks current at the end of the train), repeat it with a ceiling of 100 ns and then 10 ns, and print no judged figure after the third false run. The mismatch sample above came back at VOUT = 1.209 V on its second attempt. A false state that still draws from VIN, such as the sf_cold one, cannot be told from a true low point at the ports, and it is reported as the circuit's point.
+
+The measurement statements of both decks are held by `tests/test_bench_statements.py`, which runs the decks in plain ngspice on stand-in regulators whose VOUT follows a written waveform (`tests/cases/dc_*.spice` and `step_*.spice`). `tests/test_regulator.py` holds the dc bench on the schematic at tt, 1.8 V and no load against the operating point within 0.5 mV and 1%.
+
 ## Figures
 
-The dc figures below were made with a scratch deck on the compiled netlist at each corner's process and temperature, with VREF at 0.6 V, while the description was written, on the tree of commit 8d4b6ca with the description as committed. That deck is not kept. `tests/test_regulator.py` repeats the tt points on the committed netlist and holds VOUT within 3 mV of VREF / beta and Iq, read at VIN and at VSS, within 1% of each other.
+The figures below are from `signoff run signoff/ldo.toml` at commit COMMIT, on the own extraction of `verdrop_ldo`, with each corner's process, temperature and passives and VIN as listed. The mismatch rows ran 30 samples at tt, 1.6 and 2.0 V, with no load and at 5 mA.
 
-| Corner | VIN 1.6 V: VOUT, Iq | VIN 1.8 V | VIN 2.0 V |
-|---|---|---|---|
-| tt | 1.1998 V, 4.68 uA | 1.1999 V, 4.72 uA | 1.1999 V, 4.76 uA |
-| ss_cold | 1.1999 V, 4.56 uA | 1.2000 V, 4.62 uA | 1.2000 V, 4.66 uA |
-| ff_hot | 1.1996 V, 4.80 uA | 1.1998 V, 4.83 uA | 1.1999 V, 4.87 uA |
-| sf_cold | 1.1999 V, 4.63 uA | 1.1999 V, 4.69 uA | 1.2000 V, 4.74 uA |
-| fs_hot | 1.2009 V, 4.77 uA | 1.2012 V, 4.81 uA | 1.2013 V, 4.84 uA |
+| Corner | VIN | VOUT, IL 0 | Iq, IL 0 | VOUT, 0.1 mA | VOUT, 1 mA | VOUT, 5 mA | Largest ripple |
+|---|---|---|---|---|---|---|---|
+| tt | 1.6 V | 1.1999 V | 4.68 uA | 1.1975 V | 1.1995 V | 1.1996 V | 4.0 mV |
+| tt | 1.8 V | 1.1999 V | 4.72 uA | 1.1969 V | 1.1996 V | 1.1995 V | 5.2 mV |
+| tt | 2.0 V | 1.2000 V | 4.76 uA | 1.1965 V | 1.1978 V | 1.1996 V | 6.0 mV |
+| ss_cold | 1.6 V | 1.1999 V | 3.97 uA | 1.1957 V | 1.1966 V | 1.1971 V | 6.9 mV |
+| ss_cold | 1.8 V | 1.2000 V | 4.02 uA | 1.1936 V | 1.1957 V | 1.1959 V | 11.6 mV |
+| ss_cold | 2.0 V | 1.2001 V | 4.06 uA | 1.2060 V | 1.1944 V | 1.1951 V | 11.7 mV |
+| ff_hot | 1.6 V | 1.1996 V | 5.62 uA | 1.1996 V | 1.1996 V | 1.1995 V | 0.2 mV |
+| ff_hot | 1.8 V | 1.1998 V | 5.66 uA | 1.1997 V | 1.1998 V | 1.1998 V | 0.1 mV |
+| ff_hot | 2.0 V | 1.1999 V | 5.70 uA | 1.1998 V | 1.1999 V | 1.1999 V | 0.2 mV |
+| sf_cold | 1.6 V | 1.1999 V | 4.03 uA | 1.1956 V | 1.1962 V | 1.1966 V | 6.9 mV |
+| sf_cold | 1.8 V | 1.2000 V | 4.09 uA | 1.2066 V | 1.1946 V | 1.1944 V | 12.0 mV |
+| sf_cold | 2.0 V | 1.2000 V | 4.13 uA | 1.2101 V | 1.2074 V | 1.2056 V | 15.7 mV |
+| fs_hot | 1.6 V | 1.2006 V | 5.59 uA | 1.2006 V | 1.2006 V | 1.2006 V | 0.1 mV |
+| fs_hot | 1.8 V | 1.2009 V | 5.63 uA | 1.2010 V | 1.2009 V | 1.2010 V | 0.1 mV |
+| fs_hot | 2.0 V | 1.2011 V | 5.66 uA | 1.2011 V | 1.2011 V | 1.2011 V | 0.1 mV |
 
-VOUT moves by less than 0.1 mV from 0 to 5 mA. P sits at 0.66 to 1.10 V at rest and at most 1.482 V at 5 mA (ss_cold, 1.6 V), which leaves 118 mV for M5. The sensor carries 0.54 to 0.80 uA, below IA0 at every corner. With the corner's resistor sheet applied, Iq spans 3.97 to 5.70 uA. The gate floor's dead band, taken where the clamp delivers 0.1 uA, is 0.23 to 0.57 V, widest at ss_cold and 1.6 V. A 1 us VIN ramp always settled, but VOUT took 3.3 to 83 us to reach 1.14 V, because the error amplifier slews 0.1 to 0.2 uA into C_G, so the start-up stretch row is met only at ss_cold with a 5 mA load.
+Every point regulates within 11 mV of 1.2 V, and Iq is at most 5.70 uA (ff_hot, 2.0 V), which meets the 20 uA row and the 10 uA stretch row. With a load, the slow and cold corners and tt keep a ripple of a few millivolts, the limit cycle of the current loop in `tests/misses.md`, which the worst-sample reading of `vout_v` includes. Over the 30 mismatch samples VOUT spans MCLOW to MCHIGH V and Iq MCIQLOW to MCIQHIGH uA.
+
+| Corner | CL | VIN | Worst drop after a rising edge | Worst rise after a release | Rise while the load rises | Drop after a release | Settling after r1 | Settling after f1 | Attempts |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 50 pF | 1.6 V | 486 mV | 380 mV | 333 mV | 63 mV | 7.7 us | 11.2 us | - |
+| tt | 50 pF | 2.0 V | 469 mV | 425 mV | 535 mV | 39 mV | 5.1 us | 12.0 us | - |
+| tt | 300 pF | 1.6 V | 349 mV | 341 mV | 310 mV | 88 mV | 7.3 us | 12.1 us | - |
+| tt | 300 pF | 2.0 V | 343 mV | 352 mV | 481 mV | 87 mV | 4.7 us | 11.2 us | - |
+| ss_cold | 50 pF | 1.6 V | 412 mV | 358 mV | 297 mV | 70 mV | 10.6 us | 12.0 us | - |
+| ss_cold | 50 pF | 2.0 V | 391 mV | 377 mV | 463 mV | 57 mV | 8.7 us | 11.7 us | - |
+| ss_cold | 300 pF | 1.6 V | 337 mV | 312 mV | 276 mV | 70 mV | 10.1 us | 11.4 us | - |
+| ss_cold | 300 pF | 2.0 V | 313 mV | 315 mV | 435 mV | 70 mV | 9.0 us | 11.5 us | - |
+| ff_hot | 50 pF | 1.6 V | 578 mV | 393 mV | 361 mV | 113 mV | 5.0 us | 11.4 us | - |
+| ff_hot | 50 pF | 2.0 V | 562 mV | 487 mV | 594 mV | 88 mV | 5.5 us | 11.7 us | - |
+| ff_hot | 300 pF | 1.6 V | 373 mV | 376 mV | 362 mV | 95 mV | 4.9 us | 11.6 us | - |
+| ff_hot | 300 pF | 2.0 V | 392 mV | 408 mV | 521 mV | 112 mV | 6.1 us | 11.1 us | - |
+| sf_cold | 50 pF | 1.6 V | 408 mV | 347 mV | 285 mV | 70 mV | 8.1 us | 12.0 us | - |
+| sf_cold | 50 pF | 2.0 V | 387 mV | 366 mV | 531 mV | 58 mV | 8.5 us | 11.9 us | - |
+| sf_cold | 300 pF | 1.6 V | 321 mV | 299 mV | 261 mV | 72 mV | 7.9 us | 11.3 us | - |
+| sf_cold | 300 pF | 2.0 V | 294 mV | 305 mV | 532 mV | 63 mV | 8.9 us | 11.9 us | - |
+| fs_hot | 50 pF | 1.6 V | 592 mV | 392 mV | 372 mV | 95 mV | 5.8 us | 11.8 us | - |
+| fs_hot | 50 pF | 2.0 V | 576 mV | 502 mV | 510 mV | 112 mV | 5.4 us | 11.7 us | - |
+| fs_hot | 300 pF | 1.6 V | 396 mV | 382 mV | 373 mV | 128 mV | 5.8 us | 11.5 us | - |
+| fs_hot | 300 pF | 2.0 V | 404 mV | 421 mV | 429 mV | 72 mV | 6.4 us | 11.4 us | - |
+
+No train settles. After the first release VOUT stays more than 2 mV from its no-load value for the whole 12 us window at every corner, because only the nanoamperes of MS3 pull P down and the error amplifier takes tens of microseconds to move G, so `undershoot_mv` and `overshoot_mv` are not printed and both rows stay open with the raw figures above. The worst drop always follows the first edge from rest, where the current amplifier idles and P starts to rise late, and the rise while the load is still rising reaches 594 mV at ff_hot and 2.0 V, because the amplifier then drives P to VIN. As a second simulation, the bench on the schematic at tt, 1.8 V and 50 pF (`signoff sim signoff/ldo.toml step --corner tt --schematic --at cload=50p --at vdd=1.8`) gives 425 mV after the first edge and 408 mV after the first release, against 418 and 405 mV from the scratch deck with a plain capacitor that first showed the problem. The extracted cell dips 50 to 100 mV further than the schematic in the `make pexcompare` table above, because of its wiring capacitance.
 
 ## Known problems
 
-These are the open results of the checks above, and each is a listed case in `tests/misses.md`.
+These are the open results of the benches and checks above. The first two are listed cases in `tests/misses.md`.
 
-- A small load kick at 0.1, 1 and 5 mA leaves the current loop ringing at about 3 to 4 MHz, 2.5 to 8.2 mV peak to peak, with G still. At 10 uA and 300 pF it settles. The mirrors switch fully on and off around the weak pull-down of MS3, which the small-signal model of the sizing cannot show. The step and loop benches will judge the fix.
-- At fs_hot, 1.6 V and 5 mA, the operating point found without Newton's first iteration is a second, self-consistent point at VOUT = 0.852 V. Plain Newton finds 1.2009 V. The dc bench must start from a transient, and the start-up and step benches must show that the circuit never stays at the low point.
-- The op of the full netlist is fragile: plain Newton can land on false points with FB hundreds of volts off, because of the voltage term of the res_xhigh_po body. `verdrop/regulator.py` rejects a point whose lead network carries current or whose FB lies outside the rails.
-- The bias loop holds X 0.3% to 9.7% above VREF, worst at the hot corners and 2.0 V, from drain-voltage differences in its mirrors, so IA0 is 0.84 to 0.92 uA instead of 0.80 uA.
+- The current loop holds a limit cycle at 3 to 5 MHz once a load flows, with G still. The dc bench reads up to 15.7 mV peak to peak of ripple at sf_cold, and after a load edge the cycle grows so large that no step train settles. The mirrors switch fully on and off around the weak pull-down of MS3, which the small-signal model of the sizing cannot show. The current amplifier is redesigned in the load-step study.
+- At fs_hot, 1.6 V and 5 mA, the operating point found without Newton's first iteration is a second, self-consistent point at VOUT = 0.852 V. Plain Newton finds 1.2009 V, and the dc bench's power-up ends at 1.2006 V, so a power-up does not end at the low point. Whether a load step can reach it is not known while the trains do not settle.
+- The op of the full netlist is fragile, and a transient can land on a false point too, both because of the voltage term of the res_xhigh_po body (see Benches). `verdrop/regulator/quick.py` rejects an op whose lead network carries current or whose FB lies outside the rails, and the benches repeat a run whose block feeds VIN.
+- Mirror 2 is `pfet_01v8`, which breaks the specification's rule of lvt devices on the signal path (`open:ldo:lvt_signal_path`).
+- The bias loop holds X 0.3% to 9.7% above VREF, worst at the hot corners and 2.0 V, from drain-voltage differences in its mirrors, so IA0 is 0.84 to 0.92 uA instead of 0.80 uA. These figures come from a scratch deck of the first compile that is not kept.
 - ngspice applies no temperature coefficient to the res_xhigh_po body (see `doc/primitives.md`), so every bias current above drifts less in simulation than on silicon.
