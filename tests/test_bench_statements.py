@@ -65,6 +65,13 @@ def test_residue_just_past_the_band_leaves_the_figures_missing(tmp_path):
     assert figures["settle_r3_us"] > 11
 
 
+@pytest.mark.parametrize("case, settled", [("quiet_inside", 1), ("quiet_outside", 0)])
+def test_window_must_hold_the_band_for_its_last_2_us(case, settled, tmp_path):
+    figures = step(case, tmp_path)
+    assert figures["train_settled"] == settled
+    assert ("undershoot_mv" in figures) == bool(settled)
+
+
 def test_ringing_to_the_end_leaves_the_figures_missing(tmp_path):
     figures = step("rings", tmp_path)
     assert figures["train_settled"] == 0
@@ -85,6 +92,14 @@ def test_current_fed_back_into_vin_leaves_the_figures_missing(tmp_path):
     assert figures["false_point"] == 1
     assert figures["attempts"] == 3
     assert "undershoot_mv" not in figures and "overshoot_mv" not in figures
+
+
+@pytest.mark.parametrize("case, false", [("draws_little", 0), ("feeds_little", 1)])
+def test_step_false_point_turns_on_the_direction_of_the_vin_current(case, false, tmp_path):
+    figures = step(case, tmp_path)
+    assert figures["false_point"] == false
+    assert figures["attempts"] == (3 if false else 1)
+    assert ("undershoot_mv" in figures) == (not false)
 
 
 def test_garbled_waveform_fails_the_step_run(tmp_path):
@@ -125,6 +140,14 @@ def test_current_fed_back_into_vin_leaves_the_dc_figures_missing(tmp_path):
     assert figures["false_point"] == 1
     assert figures["attempts"] == 3
     assert "vout_v" not in figures and "iq_ua" not in figures
+
+
+@pytest.mark.parametrize("case, false", [("draws_little", 0), ("feeds_little", 1)])
+def test_dc_false_point_turns_on_vin_giving_less_than_the_load(case, false, tmp_path):
+    figures = dc(case, tmp_path)
+    assert figures["iq_read_ua"] == pytest.approx(-0.1 if false else 0.1, abs=0.01)
+    assert figures["false_point"] == false
+    assert ("vout_v" in figures) == (not false)
 
 
 def test_garbled_waveform_fails_the_dc_run(tmp_path):
