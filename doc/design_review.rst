@@ -112,9 +112,11 @@ their figures.
        (``verdrop_pass_20`` needs 1.727 V for 5 mA into 1.2 V at fs_hot, above
        VIN = 1.6 V) and
        ``tests/test_pass_dc.py::test_worst_forty_finger_gate_leaves_room_for_m5``
-       (``verdrop_pass_40`` needs at most 1.482 V, at ss_cold). Not built yet:
-       the half_pass_fingers fault. The regulator's dc bench at fs_hot, 1.6 V
-       and 5 mA must pass on the clean copy and fail on the patched one.
+       (``verdrop_pass_40`` needs at most 1.482 V, at ss_cold). The
+       ``half_pass_fingers`` fault of ``signoff/ldo.toml`` cuts the array to
+       20 fingers and must fail ``spec:vout``, which the clean design meets.
+       The dc bench gave 1.1005 V at fs_hot, 1.6 V and 5 mA on the patched
+       copy.
    * - R6
      - The MIM load follows the capacitor corner.
      - major
@@ -151,8 +153,9 @@ their figures.
        1.18 factor, and M5 is kept small enough that its leakage at fs and
        125 C fits (the architecture, section Headroom and budgets).
      - Sizing code: ``tests/test_sizing_review.py::test_r8_quiescent_sum``
-       (every corner, with the 1.18 factor). Not built yet: dc at ff_hot and
-       fs_hot, IL = 0, VIN 1.6 and 2.0 V.
+       (every corner, with the 1.18 factor). The dc bench's iq row at every
+       corner, IL = 0, VIN 1.6 and 2.0 V, is met at 5.70 uA at most (ff_hot,
+       2.0 V), with mirror 2 still in pfet_01v8.
    * - R9
      - The undershoot budget used the cold gate swing.
      - major
@@ -164,7 +167,9 @@ their figures.
        and budgets).
      - Sizing code: ``tests/test_sizing_review.py::test_r9_undershoot_and_g1_turn_on``
        and ``tests/test_sizing_review.py::test_r9_integration_against_a_transient``.
-       Not built yet: step at ff_hot and fs_hot, 1.6 V and 50 pF.
+       The step bench at ff_hot and fs_hot, 1.6 V and 50 pF, runs on the
+       extracted cell (``ldo:spec:undershoot``). Its trains do not settle
+       yet, so no undershoot is judged.
    * - R10
      - An idle M5 leaks at fs and 125 C.
      - minor
@@ -172,8 +177,9 @@ their figures.
        VSG = 0 carries 6.6 uA into P.
      - The width and length of M5 are chosen so that its leakage fits the
        1 uA line of the mirrors.
-     - Not built yet: dc bench at fs_hot, IL = 0, with Iq split by branch
-       (later step).
+     - The dc bench at fs_hot, IL = 0, gives the total Iq only, and mirror 2
+       is still pfet_01v8. Not built yet: Iq split by branch with an lvt
+       mirror 2 (``open:ldo:lvt_signal_path``).
    * - R11
      - CI time on two cores is tight.
      - minor
@@ -182,8 +188,10 @@ their figures.
      - Transients of about 10 s each, the time of every CI stage printed,
        and faster decks when CI grows, never fewer rows (the architecture,
        section Sign-off and CI).
-     - In place now: ``.ci/run`` prints the time of every stage. The budget
-       of 60 minutes on two cores is tracked as benches are added.
+     - ``.ci/run`` prints the time of every stage. The dc and step benches
+       run on the project's own extraction with wire resistance on VIN and
+       VOUT only, at about a third of the time of sign-off's rc netlist
+       (``doc/regulator.md``, section Extracted netlist for the benches).
 
 Second review
 -------------
@@ -220,7 +228,9 @@ the last column until that part is built.
        tied to VOUT. The step bench repeats the 0 to 5 mA edge at several
        short delays after a 5 to 0 mA release and reports the worst
        undershoot.
-     - Not built yet. Stays under ``ldo:spec:undershoot`` and
+     - The step bench repeats the edge at 100 ns, 300 ns, 1 us and 5 us
+       after a release and reports the worst drop. No train settles yet, so
+       the case stays under ``ldo:spec:undershoot`` and
        ``ldo:spec:overshoot``.
    * - S2
      - VOUT can oscillate without end after a load step while every row
@@ -238,7 +248,9 @@ the last column until that part is built.
        prints no undershoot or overshoot figure unless VOUT has settled to
        its DC value within a stated band. The sizing model gets this
        large-signal case.
-     - Not built yet. Stays under ``ldo:spec:undershoot`` and
+     - The step bench repeats the edge at 100 ns, 300 ns, 1 us and 5 us
+       after a release and reports the worst drop. No train settles yet, so
+       the case stays under ``ldo:spec:undershoot`` and
        ``ldo:spec:overshoot``.
    * - S3
      - The current-loop phase margin can be read at the wrong 0 dB crossing
@@ -311,8 +323,12 @@ floor, its bench and the step train are not built in this project yet.
        155 mV (ff_hot) to 257 mV (ss_cold).
      - The plan states the formula, the 18 ns and the deck's full-swing
        figures (the architecture, section Gate floor and repeated steps).
-     - Not built yet: the edge from the floor in the sizing code, with the
-       same integral, held against the step bench.
+     - The step bench prints its judged figures only when every checked
+       window lies within 2 mV of its dc value for its last 2 us
+       (``tests/test_bench_statements.py``, a residue of 1.9 and 2.1 mV and a
+       train that rings to its end). Not built yet: the edge from the floor
+       in the sizing code, with the same integral, held against the step
+       bench.
    * - G3
      - The step paragraph could not be followed for the releases before the
        re-steps, and did not say where an undershoot is measured from.
@@ -327,9 +343,11 @@ floor, its bench and the step train are not built in this project yet.
        overshoot are measured from the DC value for the load before the
        edge, the settling wait is never shortened for CI time, and the
        planted fault no_gate_floor must fail ``spec:undershoot``.
-     - Not built yet: the step bench, and the no_gate_floor fault added with
-       the floor. Stays under ``ldo:spec:undershoot`` and
-       ``open:ldo:fault/no_gate_floor``.
+     - ``benches/step.sp`` holds the edge table and the settling rule, and
+       ``tests/test_bench_statements.py`` holds the measurement from the dc
+       value before each edge. Not built yet: the no_gate_floor fault, which
+       needs a step row that passes on the clean design. Stays under
+       ``ldo:spec:undershoot`` and ``open:ldo:fault/no_gate_floor``.
 
 Status
 ------
