@@ -22,15 +22,28 @@ bload load 0 i = {iload} * min(1, max(0, v(load)) / 0.3)
 
 .control
 * The kit's res_xhigh_po body loses resistance above some 90 V a segment and turns negative
-* beyond. A time step can land on that branch and stay there, and the block then feeds
-* current back into VIN. Such a run is repeated with a finer ceiling on the time step, and
-* after the third it is reported and judged as missing.
+* beyond. A time step can land on that branch and stay there, with nodes inside a ladder at
+* hundreds of volts. A run with a node beyond 10 V at the read time, or whose block feeds
+* current back into VIN, is repeated with a finer ceiling on the time step, and after the
+* third it is reported and judged as missing.
 compose ceilings values 1u 100n 10n
 set false_point = 1
 set attempt = 0
 while ($false_point eq 1) and ($attempt lt 3)
   let ceiling = ceilings[$attempt]
-  tran 10n $&tread 0 $&ceiling
+  tran $&tread $&tread 0 $&ceiling
+  set run_plot = $curplot
+
+* Scan every node at the read time through a raw file, because the extracted nets have no
+* fixed names
+  linearize
+  set filetype=ascii
+  write state.raw
+  shell rm -f rails.raw
+  shell python3 $ROOT/verdrop/regulator/rails.py state.raw rails.raw
+  load rails.raw
+  set largest = "$&largest_node_v"
+  setplot $run_plot
 
 * means, extremes and currents over the last two spans
   let late = tread - tspan
@@ -42,7 +55,7 @@ while ($false_point eq 1) and ($attempt lt 3)
   meas tran supply avg i(vin) from=$&late to=$&tread
   meas tran load avg i(vlsense) from=$&late to=$&tread
   let iq = (-supply - load) * 1e6
-  let found = iq lt 0
+  let found = (iq lt 0) or ($largest gt 10)
   set false_point = "$&found"
   let next = $attempt + 1
   set attempt = "$&next"
@@ -61,6 +74,7 @@ echo "ripple_mv = $&ripple_mv"
 echo "t_settle_us = $&t_settle"
 echo "vout_read_v = $&farthest"
 echo "iq_read_ua = $&iq"
+echo "largest_node_v = $largest"
 echo "attempts = $attempt"
 echo "false_point = $false_point"
 if (drift_mv le 1) and ($false_point eq 0)

@@ -61,18 +61,31 @@ let quiet_up = 10u
 option reltol=1e-4 trtol=1
 
 * The kit's res_xhigh_po body loses resistance above some 90 V a segment and turns negative
-* beyond. A time step can land on that branch and stay there, and the block then feeds
-* current back into VIN at no load. Such a run is repeated with a finer ceiling on the time
-* step, and after the third it is reported and judged as missing.
+* beyond. A time step can land on that branch and stay there, with nodes inside a ladder at
+* hundreds of volts. A run with a node beyond 10 V at its end, or whose block feeds current
+* back into VIN at no load, is repeated with a finer ceiling on the time step, and after the
+* third it is reported and judged as missing.
 compose ceilings values 1u 100n 10n
 set false_point = 1
 set attempt = 0
 while ($false_point eq 1) and ($attempt lt 3)
   let ceiling = ceilings[$attempt]
-  tran 10n $&tend 0 $&ceiling
+  tran $&tend $&tend 0 $&ceiling
+  set run_plot = $curplot
+
+* Scan every node at the end through a raw file, because the extracted nets have no fixed names
+  linearize
+  set filetype=ascii
+  write state.raw
+  shell rm -f rails.raw
+  shell python3 $ROOT/verdrop/regulator/rails.py state.raw rails.raw
+  load rails.raw
+  set largest = "$&largest_node_v"
+  setplot $run_plot
+
   let before = tend - quiet
   meas tran supply_end avg i(vin) from=$&before to=$&tend
-  let found = supply_end gt 0
+  let found = (supply_end gt 0) or ($largest gt 10)
   set false_point = "$&found"
   let next = $attempt + 1
   set attempt = "$&next"
@@ -147,6 +160,7 @@ echo "rise_raw_mv = $&overshoot"
 echo "rise_after_step_mv = $&rise_after_step"
 echo "drop_after_release_mv = $&drop_after_release"
 echo "train_settled = $&settled"
+echo "largest_node_v = $largest"
 echo "attempts = $attempt"
 echo "false_point = $false_point"
 if (settled eq 1) and ($false_point eq 0)

@@ -102,6 +102,15 @@ def test_step_false_point_turns_on_the_direction_of_the_vin_current(case, false,
     assert ("undershoot_mv" in figures) == (not false)
 
 
+@pytest.mark.parametrize("case, false", [("node_inside", 0), ("node_outside", 1)])
+def test_step_false_point_turns_on_a_node_beyond_10_v(case, false, tmp_path):
+    figures = step(case, tmp_path)
+    assert figures["largest_node_v"] == pytest.approx(10.1 if false else 9.9, abs=1e-6)
+    assert figures["false_point"] == false
+    assert figures["attempts"] == (3 if false else 1)
+    assert ("undershoot_mv" in figures) == (not false)
+
+
 def test_garbled_waveform_fails_the_step_run(tmp_path):
     with pytest.raises(SimulationError):
         step("garbled", tmp_path)
@@ -148,6 +157,20 @@ def test_dc_false_point_turns_on_vin_giving_less_than_the_load(case, false, tmp_
     assert figures["iq_read_ua"] == pytest.approx(-0.1 if false else 0.1, abs=0.01)
     assert figures["false_point"] == false
     assert ("vout_v" in figures) == (not false)
+
+
+@pytest.mark.parametrize("case, false", [("node_inside", 0), ("node_outside", 1)])
+def test_dc_false_point_turns_on_a_node_beyond_10_v(case, false, tmp_path):
+    figures = dc(case, tmp_path)
+    assert figures["largest_node_v"] == pytest.approx(10.1 if false else 9.9, abs=1e-6)
+    assert figures["false_point"] == false
+    assert ("vout_v" in figures) == (not false)
+
+
+def test_missing_node_scan_fails_the_dc_run(tmp_path):
+    with pytest.raises(SimulationError):
+        run_bench("dc", [CASES / "dc_high_first.spice", LOAD], {"vdd": 1.6, "iload": "1m"}, tmp_path,
+                  root=tmp_path)
 
 
 def test_garbled_waveform_fails_the_dc_run(tmp_path):

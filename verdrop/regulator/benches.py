@@ -1,6 +1,7 @@
 # Regulator benches in plain ngspice
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -48,8 +49,9 @@ def printed_figures(text):
     return found
 
 
-def run_bench(name, cells, params, workdir, timeout=300, benches=BENCHES, header=()):
-    """Run one bench on the given cells in batch mode on one thread and return all that it printed."""
+def run_bench(name, cells, params, workdir, timeout=300, benches=BENCHES, header=(), root=ROOT):
+    """Run one bench on the given cells in batch mode on one thread and return all that it printed. The decks
+    find the project's scripts through ROOT, as under sign-off."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     workdir = Path(workdir)
@@ -59,7 +61,7 @@ def run_bench(name, cells, params, workdir, timeout=300, benches=BENCHES, header
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                                timeout=timeout)
+                                timeout=timeout, env={**os.environ, "ROOT": str(root)})
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{deck}: no result after {timeout} s") from error
     log = result.stdout + result.stderr
