@@ -22,6 +22,7 @@ xcl vout 0 verdrop_cload cload={cload}
 *   f6    5 to 0 mA   wait      yes, to the end of the run
 * The re-steps r3 to r6 start from a gate that is still recovering from a release,
 * from 100 ns up to the 5 us that a release overshoot takes to drain at IL = 0 and 300 pF.
+* The wait of 12 us is twice that drain time plus the 2 us over which settling is checked.
 .param il=5m edge=100n wait=12u
 .param r1=160u
 .param f1={r1+edge+wait}

@@ -71,7 +71,7 @@ Both benches instantiate `verdrop_ldo` with VSS on ground and VREF an ideal 0.6 
 | `iq_ua` | the mean VIN current less the mean load current in the read window |
 | `drift_mv`, `ripple_mv` | the change of the mean of VOUT from the 20 us before, and its peak to peak in the read window |
 | `t_settle_us` | the last time VOUT stood more than 1 mV from its final mean |
-| `attempts`, `false_point` | see below |
+| `largest_node_v`, `attempts`, `false_point` | the node scan and the repeats of a false run, see below |
 
 `vout_v` and `iq_ua` are printed only when the mean moved less than 1 mV, so a point that is still drifting leaves the rows missed.
 
@@ -84,62 +84,65 @@ Both benches instantiate `verdrop_ldo` with VSS on ground and VREF an ideal 0.6 
 | `rise_after_step_mv`, `drop_after_release_mv` | the worst rise after a rising edge and the worst drop after a release |
 | `drop_r1_mv` to `drop_r6_mv`, `rise_f1_mv` to `rise_f6_mv` | the deviation after each edge |
 | `settle_up_us`, `settle_r1_us` and the others | the time from the edge to the last sample outside the band, for each checked window |
-| `train_settled`, `attempts`, `false_point` | see below |
+| `train_settled` | 1 when the power-up and every checked window have settled |
+| `largest_node_v`, `attempts`, `false_point` | the node scan and the repeats of a false run, see below |
 
 The dip after an edge bottoms out about 35 ns after the edge starts. The deck runs with `reltol=1e-4` and `trtol=1` and a 1 us ceiling on the time step, which found the depth of that dip within 0.7 mV of a run with a 1 ns ceiling on the schematic at tt and 1.6 V, and within 1.1 mV (own extraction) and 3.7 mV (schematic and sign-off's netlist) at tt and 1.8 V, at a tenth of the time. Those comparisons were made with scratch decks that are not kept.
 
-The res_xhigh_po body model of the kit loses resistance above some 90 V across a segment and turns negative beyond. A transient step can land on that branch, with nodes inside a ladder at hundreds of volts, and stay there, because it satisfies the circuit's equations. Such a state was seen three times while the benches were written: once at sf_cold with a 200 ns ceiling (node B at 2.5 V, VOUT 0.878 V), once at tt with a 100 ns ceiling (Z at -55 kV, VOUT 1.785 V) and once in a mismatch sample at tt, 2.0 V and 5 mA with the 1 us ceiling (VOUT 1.906 V). In the last two the block fed current back into VIN, which no real point can do. Both benches therefore judge a run false when VIN supplies less than the load (in the step bench, when VIN sinks current at the end of the train), repeat it with a ceiling of 100 ns and then 10 ns, and print no judged figure after the third false run. The mismatch sample above came back at VOUT = 1.209 V on its second attempt. A false state that still draws from VIN, such as the sf_cold one, cannot be told from a true low point at the ports, and it is reported as the circuit's point.
+The res_xhigh_po body model of the kit loses resistance above some 90 V across a segment and turns negative beyond. A transient step can land on that branch, with nodes inside a ladder at hundreds of volts, and stay there, because it satisfies the circuit's equations. Such a state was seen four times while the benches were written: at sf_cold with a 200 ns ceiling on the schematic (node B at 2.5 V, VOUT 0.878 V), at tt with a 100 ns ceiling on the schematic (Z at -55 kV, VOUT 1.785 V), and in two mismatch samples at tt, 2.0 V and 5 mA with the 1 us ceiling on the extracted cell (VOUT 1.906 V, and VOUT 0.621 V with ladder nodes at -1,146 V). In two of them the block fed current back into VIN, and in the other two it drew its normal current, so the ports alone cannot tell such a state from a true low point. Both benches therefore write every node voltage at the read time (the end of the train in the step bench) to a raw file, and `verdrop/regulator/rails.py` returns the largest magnitude, because the nets of the own extraction have no fixed names. A run with a node beyond 10 V, or whose VIN supplies less than the load, is judged false and repeated with a ceiling of 100 ns and then 10 ns, and no judged figure is printed after the third false run. The first of the two mismatch samples came back at VOUT = 1.209 V on its second attempt. A false state that never leaves the rails by 10 V would go unseen, but none of the four came near that bound.
 
 The measurement statements of both decks are held by `tests/test_bench_statements.py`, which runs the decks in plain ngspice on stand-in regulators whose VOUT follows a written waveform (`tests/cases/dc_*.spice` and `step_*.spice`). `tests/test_regulator.py` holds the dc bench on the schematic at tt, 1.8 V and no load against the operating point within 0.5 mV and 1%.
 
 ## Figures
 
-The figures below are from `signoff run signoff/ldo.toml` at commit COMMIT, on the own extraction of `verdrop_ldo`, with each corner's process, temperature and passives and VIN as listed. The mismatch rows ran 30 samples at tt, 1.6 and 2.0 V, with no load and at 5 mA.
+The figures below are from `.ci/run` on a clean clone of commit c12403d, whose `signoff run signoff/ldo.toml` simulated the own extraction of `verdrop_ldo` with each corner's process, temperature and passives, and VIN as listed.
 
 | Corner | VIN | VOUT, IL 0 | Iq, IL 0 | VOUT, 0.1 mA | VOUT, 1 mA | VOUT, 5 mA | Largest ripple |
 |---|---|---|---|---|---|---|---|
-| tt | 1.6 V | 1.1999 V | 4.68 uA | 1.1975 V | 1.1995 V | 1.1996 V | 4.0 mV |
-| tt | 1.8 V | 1.1999 V | 4.72 uA | 1.1969 V | 1.1996 V | 1.1995 V | 5.2 mV |
-| tt | 2.0 V | 1.2000 V | 4.76 uA | 1.1965 V | 1.1978 V | 1.1996 V | 6.0 mV |
-| ss_cold | 1.6 V | 1.1999 V | 3.97 uA | 1.1957 V | 1.1966 V | 1.1971 V | 6.9 mV |
-| ss_cold | 1.8 V | 1.2000 V | 4.02 uA | 1.1936 V | 1.1957 V | 1.1959 V | 11.6 mV |
-| ss_cold | 2.0 V | 1.2001 V | 4.06 uA | 1.2060 V | 1.1944 V | 1.1951 V | 11.7 mV |
+| tt | 1.6 V | 1.1999 V | 4.68 uA | 1.1975 V | 1.1996 V | 1.1997 V | 4.1 mV |
+| tt | 1.8 V | 1.1999 V | 4.72 uA | 1.1969 V | 1.1992 V | 1.1995 V | 5.2 mV |
+| tt | 2.0 V | 1.2000 V | 4.76 uA | 1.1965 V | 1.1996 V | 1.1987 V | 6.0 mV |
+| ss_cold | 1.6 V | 1.1999 V | 3.97 uA | 1.1957 V | 1.1966 V | 1.1968 V | 6.9 mV |
+| ss_cold | 1.8 V | 1.2000 V | 4.02 uA | 1.1950 V | 1.1957 V | 1.1961 V | 8.2 mV |
+| ss_cold | 2.0 V | 1.2001 V | 4.06 uA | 1.2061 V | 1.1944 V | 1.1956 V | 11.7 mV |
 | ff_hot | 1.6 V | 1.1996 V | 5.62 uA | 1.1996 V | 1.1996 V | 1.1995 V | 0.2 mV |
 | ff_hot | 1.8 V | 1.1998 V | 5.66 uA | 1.1997 V | 1.1998 V | 1.1998 V | 0.1 mV |
-| ff_hot | 2.0 V | 1.1999 V | 5.70 uA | 1.1998 V | 1.1999 V | 1.1999 V | 0.2 mV |
-| sf_cold | 1.6 V | 1.1999 V | 4.03 uA | 1.1956 V | 1.1962 V | 1.1966 V | 6.9 mV |
-| sf_cold | 1.8 V | 1.2000 V | 4.09 uA | 1.2066 V | 1.1946 V | 1.1944 V | 12.0 mV |
-| sf_cold | 2.0 V | 1.2000 V | 4.13 uA | 1.2101 V | 1.2074 V | 1.2056 V | 15.7 mV |
-| fs_hot | 1.6 V | 1.2006 V | 5.59 uA | 1.2006 V | 1.2006 V | 1.2006 V | 0.1 mV |
-| fs_hot | 1.8 V | 1.2009 V | 5.63 uA | 1.2010 V | 1.2009 V | 1.2010 V | 0.1 mV |
+| ff_hot | 2.0 V | 1.1999 V | 5.70 uA | 1.1998 V | 1.1999 V | 1.1999 V | 0.1 mV |
+| sf_cold | 1.6 V | 1.1999 V | 4.03 uA | 1.1953 V | 1.1962 V | 1.1964 V | 7.6 mV |
+| sf_cold | 1.8 V | 1.2000 V | 4.09 uA | 1.2057 V | 1.1946 V | 1.1938 V | 11.3 mV |
+| sf_cold | 2.0 V | 1.2000 V | 4.13 uA | 1.2071 V | 1.2053 V | 1.1948 V | 12.8 mV |
+| fs_hot | 1.6 V | 1.2006 V | 5.59 uA | 1.2006 V | 1.2006 V | 1.2006 V | 0.0 mV |
+| fs_hot | 1.8 V | 1.2009 V | 5.63 uA | 1.2010 V | 1.2009 V | 1.2010 V | 0.0 mV |
 | fs_hot | 2.0 V | 1.2011 V | 5.66 uA | 1.2011 V | 1.2011 V | 1.2011 V | 0.1 mV |
 
-Every point regulates within 11 mV of 1.2 V, and Iq is at most 5.70 uA (ff_hot, 2.0 V), which meets the 20 uA row and the 10 uA stretch row. With a load, the slow and cold corners and tt keep a ripple of a few millivolts, the limit cycle of the current loop in `tests/misses.md`, which the worst-sample reading of `vout_v` includes. Over the 30 mismatch samples VOUT spans MCLOW to MCHIGH V and Iq MCIQLOW to MCIQHIGH uA.
+Every point regulates within 7 mV of 1.2 V, and Iq is at most 5.70 uA (ff_hot, 2.0 V), which meets the 20 uA row and the 10 uA stretch row. With a load, the slow and cold corners and tt keep a ripple of a few millivolts, the limit cycle of the current loop in `tests/misses.md`, which the worst-sample reading of `vout_v` includes. The mismatch rows ran 30 samples at tt, 1.6 and 2.0 V, no load and 5 mA. Over them VOUT spans 1.1449 to 1.2438 V, the lowest (sample 21 at 2.0 V and 5 mA) 4.9 mV inside the bound, and Iq at no load spans 4.28 to 5.26 uA. No run of this build needed a second attempt, and no node of any run stood above VIN.
 
 | Corner | CL | VIN | Worst drop after a rising edge | Worst rise after a release | Rise while the load rises | Drop after a release | Settling after r1 | Settling after f1 | Attempts |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 50 pF | 1.6 V | 486 mV | 380 mV | 333 mV | 63 mV | 7.7 us | 11.2 us | - |
-| tt | 50 pF | 2.0 V | 469 mV | 425 mV | 535 mV | 39 mV | 5.1 us | 12.0 us | - |
-| tt | 300 pF | 1.6 V | 349 mV | 341 mV | 310 mV | 88 mV | 7.3 us | 12.1 us | - |
-| tt | 300 pF | 2.0 V | 343 mV | 352 mV | 481 mV | 87 mV | 4.7 us | 11.2 us | - |
-| ss_cold | 50 pF | 1.6 V | 412 mV | 358 mV | 297 mV | 70 mV | 10.6 us | 12.0 us | - |
-| ss_cold | 50 pF | 2.0 V | 391 mV | 377 mV | 463 mV | 57 mV | 8.7 us | 11.7 us | - |
-| ss_cold | 300 pF | 1.6 V | 337 mV | 312 mV | 276 mV | 70 mV | 10.1 us | 11.4 us | - |
-| ss_cold | 300 pF | 2.0 V | 313 mV | 315 mV | 435 mV | 70 mV | 9.0 us | 11.5 us | - |
-| ff_hot | 50 pF | 1.6 V | 578 mV | 393 mV | 361 mV | 113 mV | 5.0 us | 11.4 us | - |
-| ff_hot | 50 pF | 2.0 V | 562 mV | 487 mV | 594 mV | 88 mV | 5.5 us | 11.7 us | - |
-| ff_hot | 300 pF | 1.6 V | 373 mV | 376 mV | 362 mV | 95 mV | 4.9 us | 11.6 us | - |
-| ff_hot | 300 pF | 2.0 V | 392 mV | 408 mV | 521 mV | 112 mV | 6.1 us | 11.1 us | - |
-| sf_cold | 50 pF | 1.6 V | 408 mV | 347 mV | 285 mV | 70 mV | 8.1 us | 12.0 us | - |
-| sf_cold | 50 pF | 2.0 V | 387 mV | 366 mV | 531 mV | 58 mV | 8.5 us | 11.9 us | - |
-| sf_cold | 300 pF | 1.6 V | 321 mV | 299 mV | 261 mV | 72 mV | 7.9 us | 11.3 us | - |
-| sf_cold | 300 pF | 2.0 V | 294 mV | 305 mV | 532 mV | 63 mV | 8.9 us | 11.9 us | - |
-| fs_hot | 50 pF | 1.6 V | 592 mV | 392 mV | 372 mV | 95 mV | 5.8 us | 11.8 us | - |
-| fs_hot | 50 pF | 2.0 V | 576 mV | 502 mV | 510 mV | 112 mV | 5.4 us | 11.7 us | - |
-| fs_hot | 300 pF | 1.6 V | 396 mV | 382 mV | 373 mV | 128 mV | 5.8 us | 11.5 us | - |
-| fs_hot | 300 pF | 2.0 V | 404 mV | 421 mV | 429 mV | 72 mV | 6.4 us | 11.4 us | - |
+| tt | 50 pF | 1.6 V | 486 mV | 380 mV | 330 mV | 89 mV | 7.7 us | 11.4 us | 1 |
+| tt | 50 pF | 2.0 V | 469 mV | 425 mV | 535 mV | 41 mV | 5.1 us | 12.1 us | 1 |
+| tt | 300 pF | 1.6 V | 350 mV | 341 mV | 310 mV | 88 mV | 7.3 us | 11.5 us | 1 |
+| tt | 300 pF | 2.0 V | 343 mV | 352 mV | 481 mV | 88 mV | 5.1 us | 11.5 us | 1 |
+| ss_cold | 50 pF | 1.6 V | 412 mV | 358 mV | 297 mV | 70 mV | 10.6 us | 12.0 us | 1 |
+| ss_cold | 50 pF | 2.0 V | 391 mV | 377 mV | 463 mV | 56 mV | 8.7 us | 11.4 us | 1 |
+| ss_cold | 300 pF | 1.6 V | 338 mV | 312 mV | 276 mV | 70 mV | 10.1 us | 11.1 us | 1 |
+| ss_cold | 300 pF | 2.0 V | 308 mV | 315 mV | 436 mV | 69 mV | 9.3 us | 11.6 us | 1 |
+| ff_hot | 50 pF | 1.6 V | 578 mV | 393 mV | 361 mV | 113 mV | 5.0 us | 11.4 us | 1 |
+| ff_hot | 50 pF | 2.0 V | 562 mV | 488 mV | 594 mV | 88 mV | 5.5 us | 11.5 us | 1 |
+| ff_hot | 300 pF | 1.6 V | 376 mV | 376 mV | 362 mV | 95 mV | 4.9 us | 11.6 us | 1 |
+| ff_hot | 300 pF | 2.0 V | 392 mV | 408 mV | 521 mV | 112 mV | 6.1 us | 11.1 us | 1 |
+| sf_cold | 50 pF | 1.6 V | 408 mV | 347 mV | 285 mV | 70 mV | 8.1 us | 12.0 us | 1 |
+| sf_cold | 50 pF | 2.0 V | 388 mV | 366 mV | 531 mV | 58 mV | 8.2 us | 11.9 us | 1 |
+| sf_cold | 300 pF | 1.6 V | 321 mV | 299 mV | 261 mV | 71 mV | 8.0 us | 11.2 us | 1 |
+| sf_cold | 300 pF | 2.0 V | 293 mV | 305 mV | 532 mV | 63 mV | 8.9 us | 12.0 us | 1 |
+| fs_hot | 50 pF | 1.6 V | 592 mV | 392 mV | 372 mV | 100 mV | 5.8 us | 11.8 us | 1 |
+| fs_hot | 50 pF | 2.0 V | 576 mV | 502 mV | 510 mV | 113 mV | 5.4 us | 11.3 us | 1 |
+| fs_hot | 300 pF | 1.6 V | 395 mV | 382 mV | 373 mV | 128 mV | 5.8 us | 11.5 us | 1 |
+| fs_hot | 300 pF | 2.0 V | 404 mV | 421 mV | 429 mV | 72 mV | 6.4 us | 11.6 us | 1 |
 
 No train settles. After the first release VOUT stays more than 2 mV from its no-load value for the whole 12 us window at every corner, because only the nanoamperes of MS3 pull P down and the error amplifier takes tens of microseconds to move G, so `undershoot_mv` and `overshoot_mv` are not printed and both rows stay open with the raw figures above. The worst drop always follows the first edge from rest, where the current amplifier idles and P starts to rise late, and the rise while the load is still rising reaches 594 mV at ff_hot and 2.0 V, because the amplifier then drives P to VIN. As a second simulation, the bench on the schematic at tt, 1.8 V and 50 pF (`signoff sim signoff/ldo.toml step --corner tt --schematic --at cload=50p --at vdd=1.8`) gives 425 mV after the first edge and 408 mV after the first release, against 418 and 405 mV from the scratch deck with a plain capacitor that first showed the problem. The extracted cell dips 50 to 100 mV further than the schematic in the `make pexcompare` table above, because of its wiring capacitance.
+
+The same circuit was run twice more while the benches were written, in the work tree and on a clean clone of commit eef8644, with Magic numbering the extracted nets differently each time, and in the work tree with the dc bench's earlier time-step setting. Against the table above, the mean of VOUT agreed within 0.7 mV, Iq within 0.06 uA, and the points without ripple within 0.1 mV. The ringing points moved more, because the phase of the limit cycle follows every small numerical difference: the worst-sample VOUT by up to 13 mV (sf_cold, 2.0 V, 0.1 mA), the raw worst drop and rise by up to 16 mV (ss_cold, 300 pF, 2.0 V, and sf_cold, 50 pF, 2.0 V), and the drop after a release by up to 27 mV (tt, 50 pF, 1.6 V).
 
 ## Known problems
 
@@ -147,7 +150,7 @@ These are the open results of the benches and checks above. The first two are li
 
 - The current loop holds a limit cycle at 3 to 5 MHz once a load flows, with G still. The dc bench reads up to 15.7 mV peak to peak of ripple at sf_cold, and after a load edge the cycle grows so large that no step train settles. The mirrors switch fully on and off around the weak pull-down of MS3, which the small-signal model of the sizing cannot show. The current amplifier is redesigned in the load-step study.
 - At fs_hot, 1.6 V and 5 mA, the operating point found without Newton's first iteration is a second, self-consistent point at VOUT = 0.852 V. Plain Newton finds 1.2009 V, and the dc bench's power-up ends at 1.2006 V, so a power-up does not end at the low point. Whether a load step can reach it is not known while the trains do not settle.
-- The op of the full netlist is fragile, and a transient can land on a false point too, both because of the voltage term of the res_xhigh_po body (see Benches). `verdrop/regulator/quick.py` rejects an op whose lead network carries current or whose FB lies outside the rails, and the benches repeat a run whose block feeds VIN.
+- The op of the full netlist is fragile, and a transient can land on a false point too, both because of the voltage term of the res_xhigh_po body (see Benches). `verdrop/regulator/quick.py` rejects an op whose lead network carries current or whose FB lies outside the rails, and the benches repeat a run with a node beyond 10 V or whose block feeds VIN.
 - Mirror 2 is `pfet_01v8`, which breaks the specification's rule of lvt devices on the signal path (`open:ldo:lvt_signal_path`).
 - The bias loop holds X 0.3% to 9.7% above VREF, worst at the hot corners and 2.0 V, from drain-voltage differences in its mirrors, so IA0 is 0.84 to 0.92 uA instead of 0.80 uA. These figures come from a scratch deck of the first compile that is not kept.
 - ngspice applies no temperature coefficient to the res_xhigh_po body (see `doc/primitives.md`), so every bias current above drifts less in simulation than on silicon.
