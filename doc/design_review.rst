@@ -115,8 +115,9 @@ their figures.
        (``verdrop_pass_40`` needs at most 1.482 V, at ss_cold). The
        ``half_pass_fingers`` fault of ``signoff/ldo.toml`` cuts the array to
        20 fingers and must fail ``spec:vout``, which the clean design meets.
-       The dc bench gave 1.1005 V at fs_hot, 1.6 V and 5 mA on the patched
-       copy.
+       In the fault run of ``.ci/run`` on a clean clone of commit af0bcb5
+       the dc bench gave 1.1005 V at fs_hot, 1.6 V and 5 mA on the patched
+       copy, and the fault was caught.
    * - R6
      - The MIM load follows the capacitor corner.
      - major
