@@ -1,31 +1,39 @@
-* Regulator dc point after a power-up, VOUT and quiescent current
+* Regulator dc point from the operating point, VOUT and quiescent current
 
-* VIN ramps up in 1 us, as in the start-up row, and VREF is ideal and outside the block
-vin vin 0 pwl(0 0 1u {vdd})
+* VIN is steady and VREF is ideal and outside the block. The power-up path is the start-up bench's.
+vin vin 0 {vdd}
 vref vref 0 0.6
 xdut vin vout 0 vref verdrop_ldo
 xcl vout 0 verdrop_cload cload=50p
 
 * The load sinks exactly iload once VOUT is above 0.3 V and falls to zero with VOUT below
-* that, as a saturated current sink does. A plain current source would pull VOUT below
-* ground while the regulator starts.
+* that, as a saturated current sink does, so a low dc point keeps a load it can carry.
 vlsense vout load 0
 bload load 0 i = {iload} * min(1, max(0, v(load)) / 0.3)
 
-* The slowest power-up seen took 130 us to bring VOUT within 1 mV of its final value, because
-* the error amplifier slews its compensation capacitor with about 0.1 uA. Read the point over
-* the 20 us up to 200 us, and take it as settled only if the mean of VOUT moved less than 1 mV
-* from the 20 us before. VOUT is the sample farthest from the nominal 1.2 V in that window, so
-* that a ripple counts against either bound.
-.param vnom=1.2 tread=200u tspan=20u
-.csparam vnom=vnom tread=tread tspan=tspan
+* Newton from the all-zero guess can land on the res_xhigh_po false branch, with ladder nodes
+* at hundreds of volts. Skip it and the gmin steps, so the op comes from source stepping, which
+* raises every source from zero as a slow power-up would. At zero sources some nodes float and
+* an iterate overflowed the resistor's body expression, an ngspice error, in one mismatch
+* sample. A shunt of 1 POhm from every node to ground gives them a path, and its 7,500 nodes
+* draw about 15 pA in all.
+.options noopiter gminsteps=0 rshunt=1e15
+
+* The transient starts from the operating point. After a quiet 5 us, read the point over the
+* last 20 us and take it as settled only if the mean of VOUT moved by at most 1 mV from the
+* 20 us before, so a point that the op found but the circuit leaves still drifts and prints
+* nothing. VOUT is the sample farthest from the nominal 1.2 V in the read window, so that a
+* ripple counts against either bound.
+.param vnom=1.2 tquiet=5u tspan=20u tread={tquiet+2*tspan}
+.csparam vnom=vnom tquiet=tquiet tread=tread tspan=tspan
 
 .control
 * The kit's res_xhigh_po body loses resistance above some 90 V a segment and turns negative
 * beyond. A time step can land on that branch and stay there, with nodes inside a ladder at
 * hundreds of volts. A run with a node beyond 10 V at the read time, or whose block feeds
 * current back into VIN, is repeated with a finer ceiling on the time step, and after the
-* third it is reported and judged as missing.
+* third it is reported and judged as missing. An op on that branch gives the same false run
+* every time and so prints nothing too.
 compose ceilings values 1u 100n 10n
 set false_point = 1
 set attempt = 0
@@ -48,6 +56,7 @@ while ($false_point eq 1) and ($attempt lt 3)
 * means, extremes and currents over the last two spans
   let late = tread - tspan
   let early = tread - 2 * tspan
+  meas tran vout_op find v(vout) at=0
   meas tran mean_early avg v(vout) from=$&early to=$&late
   meas tran mean_late avg v(vout) from=$&late to=$&tread
   meas tran high max v(vout) from=$&late to=$&tread

@@ -1,14 +1,22 @@
 * Regulator load-step train, 0 to 5 mA and back with 100 ns edges
 
-* VIN ramps up in 1 us and the train starts once the regulator has settled
-vin vin 0 pwl(0 0 1u {vdd})
+* The train starts from the operating point, with VIN steady and VREF ideal outside the block
+vin vin 0 {vdd}
 vref vref 0 0.6
 xdut vin vout 0 vref verdrop_ldo
 xcl vout 0 verdrop_cload cload={cload}
 
+* Newton from the all-zero guess can land on the res_xhigh_po false branch, with ladder nodes
+* at hundreds of volts. Skip it and the gmin steps, so the op comes from source stepping, which
+* raises every source from zero as a slow power-up would. At zero sources some nodes float and
+* an iterate overflowed the resistor's body expression, an ngspice error, in one mismatch
+* sample. A shunt of 1 POhm from every node to ground gives them a path, and its 7,500 nodes
+* draw about 15 pA in all.
+.options noopiter gminsteps=0 rshunt=1e15
+
 * Edge train. Each edge is 100 ns long, and its delay runs from the end of the edge before it.
 *   edge  load        delay     settling checked after it
-*   r1    0 to 5 mA   160 us    yes, from the power-up
+*   r1    0 to 5 mA   12 us     yes, from the operating point
 *   f1    5 to 0 mA   wait      yes
 *   r2    0 to 5 mA   wait      yes
 *   f2    5 to 0 mA   wait      no
@@ -24,7 +32,7 @@ xcl vout 0 verdrop_cload cload={cload}
 * from 100 ns up to the 5 us that a release overshoot takes to drain at IL = 0 and 300 pF.
 * The wait of 12 us is twice that drain time plus the 2 us over which settling is checked.
 .param il=5m edge=100n wait=12u
-.param r1=160u
+.param r1=12u
 .param f1={r1+edge+wait}
 .param r2={f1+edge+wait}
 .param f2={r2+edge+wait}
@@ -52,7 +60,7 @@ iload vout 0 pwl(0 0 {r1} 0 {r1+edge} {il} {f1} {il} {f1+edge} 0
 * A checked window has settled when VOUT stays within 2 mV of its dc value for its last 2 us.
 * 2 mV is under 2% of the 120 mV limits, so a residue that large moves the next figure by
 * less than that. 2 us holds several periods of the 3 to 4 MHz ringing seen after a kick.
-* The power-up must have held within the band for the 10 us before the first edge.
+* The operating point must have held within the band for the 10 us before the first edge.
 let band = 2m
 let quiet = 2u
 let quiet_up = 10u
@@ -98,12 +106,12 @@ meas tran dc_none avg v(vout) from=$&before to=$&r1
 let before = f1 - quiet
 meas tran dc_full avg v(vout) from=$&before to=$&f1
 
-* power-up
+* quiet stretch from the operating point
 let window = time lt r1
 let outside = window and (abs(v(vout) - dc_none) gt band)
 let last = vecmax(outside * time)
 let settle = last * 1e6
-echo "settle_up_us = $&settle"
+echo "settle_op_us = $&settle"
 let settled = last le r1 - quiet_up
 
 * edge table: start, direction and whether its window is checked

@@ -1,4 +1,4 @@
-# Measurement statements of the dc and step benches, on stand-in regulators
+# Measurement statements of the dc, step and start-up benches, on stand-in regulators
 
 from pathlib import Path
 
@@ -14,17 +14,26 @@ LOAD = CASES / "standin_cload.spice"
 def step(case, tmp_path):
     figures = run_bench("step", [CASES / f"step_{case}.spice", LOAD], {"vdd": 1.6, "cload": "50p"}, tmp_path)
     shown = {name: figures.get(name) for name in ("undershoot_mv", "overshoot_mv", "drop_raw_mv", "rise_raw_mv",
-                                                   "rise_after_step_mv", "drop_after_release_mv", "train_settled",
-                                                   "false_point")}
+                                                   "rise_after_step_mv", "drop_after_release_mv", "settle_op_us",
+                                                   "train_settled", "false_point")}
     print(f"step_{case}: {shown}")
     return figures
 
 
 def dc(case, tmp_path, load="1m"):
     figures = run_bench("dc", [CASES / f"dc_{case}.spice", LOAD], {"vdd": 1.6, "iload": load}, tmp_path)
-    shown = {name: figures.get(name) for name in ("vout_v", "iq_ua", "vout_read_v", "iq_read_ua", "drift_mv",
-                                                   "false_point")}
+    shown = {name: figures.get(name) for name in ("vout_op", "vout_v", "iq_ua", "vout_read_v", "iq_read_ua",
+                                                   "drift_mv", "false_point")}
     print(f"dc_{case}, IL {load}: {shown}")
+    return figures
+
+
+def startup(case, tmp_path, load="0"):
+    figures = run_bench("startup", [CASES / f"startup_{case}.spice", LOAD], {"vdd": 1.6, "cload": "50p", "iload": load},
+                        tmp_path)
+    shown = {name: figures.get(name) for name in ("t_start_us", "t_start_raw_us", "vout_end_v", "drift_mv", "ripple_mv",
+                                                   "iq_end_ua", "stayed", "false_point")}
+    print(f"startup_{case}, IL {load}: {shown}")
     return figures
 
 
@@ -79,9 +88,10 @@ def test_ringing_to_the_end_leaves_the_figures_missing(tmp_path):
     assert figures["rise_raw_mv"] == pytest.approx(10, abs=0.1)
 
 
-@pytest.mark.parametrize("case, settled", [("early_powerup", 1), ("late_powerup", 0)])
-def test_power_up_must_hold_for_10_us_before_the_first_edge(case, settled, tmp_path):
+@pytest.mark.parametrize("case, settled", [("op_early", 1), ("op_late", 0)])
+def test_quiet_stretch_from_the_op_must_hold_for_10_us_before_the_first_edge(case, settled, tmp_path):
     figures = step(case, tmp_path)
+    assert figures["settle_op_us"] == pytest.approx(1.9 if settled else 2.1, abs=0.02)
     assert figures["train_settled"] == settled
     assert ("undershoot_mv" in figures) == bool(settled)
 
@@ -167,6 +177,13 @@ def test_dc_false_point_turns_on_a_node_beyond_10_v(case, false, tmp_path):
     assert ("vout_v" in figures) == (not false)
 
 
+def test_low_dc_point_from_the_op_fails_the_vout_row(tmp_path):
+    figures = dc("two_points", tmp_path, "5m")
+    assert figures["vout_op"] == pytest.approx(0.852, abs=1e-3)
+    assert "vout_v" in figures
+    assert figures["vout_v"] < 1.14
+
+
 def test_missing_node_scan_fails_the_dc_run(tmp_path):
     with pytest.raises(SimulationError):
         run_bench("dc", [CASES / "dc_high_first.spice", LOAD], {"vdd": 1.6, "iload": "1m"}, tmp_path,
@@ -181,6 +198,87 @@ def test_garbled_waveform_fails_the_dc_run(tmp_path):
 def test_missing_cell_fails_the_dc_run(tmp_path):
     with pytest.raises(SimulationError):
         dc("absent", tmp_path)
+
+
+# start-up
+
+@pytest.mark.parametrize("case, crossing", [("rises", 24.5), ("overshoots", 40.5), ("dips", 50.5)])
+def test_start_up_time_is_the_last_crossing_into_the_window(case, crossing, tmp_path):
+    figures = startup(case, tmp_path)
+    assert figures["stayed"] == 1
+    assert figures["t_start_us"] == pytest.approx(crossing, abs=1e-3)
+    assert figures["t_start_raw_us"] == figures["t_start_us"]
+
+
+@pytest.mark.parametrize("load", ["0", "5m"])
+def test_start_up_iq_is_the_supply_current_less_the_load(load, tmp_path):
+    figures = startup("rises", tmp_path, load)
+    assert figures["iq_end_ua"] == pytest.approx(4.0, abs=0.01)
+    assert figures["t_start_us"] == pytest.approx(24.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, printed", [("end_inside", True), ("end_outside", False)])
+def test_vout_must_end_inside_the_window(case, printed, tmp_path):
+    figures = startup(case, tmp_path, "5m")
+    assert figures["vout_end_v"] == pytest.approx(1.259 if printed else 1.261, abs=1e-6)
+    assert figures["stayed"] == printed
+    assert figures["t_start_raw_us"] == pytest.approx(14.5 if printed else 200, abs=1e-3)
+    assert ("t_start_us" in figures) is printed
+
+
+@pytest.mark.parametrize("case, printed", [("dip_inside", True), ("dip_outside", False)])
+def test_vout_must_hold_the_window_over_the_last_40_us(case, printed, tmp_path):
+    figures = startup(case, tmp_path)
+    assert figures["ripple_mv"] == pytest.approx(59 if printed else 61, abs=0.01)
+    assert figures["stayed"] == printed
+    assert figures["t_start_raw_us"] == pytest.approx(16.5 if printed else 170.0, abs=0.01)
+    assert ("t_start_us" in figures) is printed
+
+
+@pytest.mark.parametrize("case, printed", [("drift_inside", True), ("drift_outside", False)])
+def test_start_up_mean_must_hold_within_1_mv(case, printed, tmp_path):
+    figures = startup(case, tmp_path)
+    assert figures["drift_mv"] == pytest.approx(0.95 if printed else 1.05, abs=0.005)
+    assert figures["stayed"] == printed
+    assert figures["t_start_raw_us"] == pytest.approx(18.5, abs=1e-3)
+    assert ("t_start_us" in figures) is printed
+
+
+def test_vout_below_the_window_leaves_the_start_up_time_missing(tmp_path):
+    figures = startup("stays_low", tmp_path)
+    assert figures["peak_v"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["t_start_raw_us"] == pytest.approx(200, abs=1e-3)
+    assert figures["stayed"] == 0
+    assert figures["false_point"] == 0
+    assert "t_start_us" not in figures
+
+
+@pytest.mark.parametrize("case, false", [("node_inside", 0), ("node_outside", 1)])
+def test_start_up_false_point_turns_on_a_node_beyond_10_v(case, false, tmp_path):
+    figures = startup(case, tmp_path)
+    assert figures["largest_node_v"] == pytest.approx(10.1 if false else 9.9, abs=1e-6)
+    assert figures["false_point"] == false
+    assert figures["attempts"] == (3 if false else 1)
+    assert ("t_start_us" in figures) == (not false)
+
+
+def test_current_fed_back_into_vin_leaves_the_start_up_time_missing(tmp_path):
+    figures = startup("feeds_vin", tmp_path, "5m")
+    assert figures["iq_end_ua"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["stayed"] == 1
+    assert figures["false_point"] == 1
+    assert figures["attempts"] == 3
+    assert "t_start_us" not in figures
+
+
+def test_garbled_waveform_fails_the_start_up_run(tmp_path):
+    with pytest.raises(SimulationError):
+        startup("garbled", tmp_path)
+
+
+def test_missing_cell_fails_the_start_up_run(tmp_path):
+    with pytest.raises(SimulationError):
+        startup("absent", tmp_path)
 
 
 def test_missing_deck_fails(tmp_path):

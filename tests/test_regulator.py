@@ -1,11 +1,14 @@
 # Quick checks of the compiled regulator at its dc points and after a small load kick
 
 import math
+from pathlib import Path
 
 import pytest
 
 from verdrop.regulator import VREF, dc_point, kick, run_bench, settled, true_point
 from verdrop.spice import ROOT, SimulationError, corners, model_library
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 # beta of verdrop_divider: FB after 6 of 12 equal segments
 BETA = 6 / 12
@@ -22,16 +25,25 @@ def test_dc_point_at_tt_matches_the_hand_figures(tmp_path):
     assert abs(values["iq_ua"] / values["iq_vss_ua"] - 1) < 0.01
 
 
-def test_dc_bench_after_power_up_agrees_with_the_operating_point(tmp_path):
+# one point a corner: no load where the power-up is quiet, and fs_hot at 1.6 V and 5 mA, where a
+# second dc point exists
+OP_AGAINST_POWER_UP = [("tt", 1.8, 0), ("ss_cold", 1.6, 0), ("ff_hot", 2.0, 0), ("sf_cold", 1.6, 0),
+                       ("fs_hot", 1.6, 5e-3)]
+
+
+@pytest.mark.parametrize("name, vin, load", OP_AGAINST_POWER_UP)
+def test_dc_bench_from_the_op_agrees_with_the_power_up(name, vin, load, tmp_path):
+    corner = corners()[name]
     cells = [ROOT / "designs" / "ldo" / "verdrop_ldo.spice", ROOT / "designs" / "ldo" / "verdrop_ldo_core.spice",
              ROOT / "designs" / "primitives" / "verdrop_cload.spice"]
-    bench = run_bench("dc", cells, {"vdd": 1.8, "iload": 0}, tmp_path / "bench",
-                      header=[f".lib {model_library()} tt", ".temp 27"])
-    point = dc_point(corners()["tt"], 1.8, 0.0, tmp_path / "op")
-    print(f"tt, 1.8 V, IL 0: dc bench {bench['vout_v']:.5f} V and {bench['iq_ua']:.3f} uA, "
-          f"op {point['vout_v']:.5f} V and {point['iq_ua']:.3f} uA")
-    assert abs(bench["vout_v"] - point["vout_v"]) < 0.5e-3
-    assert bench["iq_ua"] == pytest.approx(point["iq_ua"], rel=0.01)
+    header = [f".lib {model_library()} {corner['process']}", f".temp {corner['temp']}"]
+    params = {"vdd": vin, "iload": load}
+    bench = run_bench("dc", cells, params, tmp_path / "op", header=header)
+    power_up = run_bench("dc_powerup", cells, params, tmp_path / "power_up", benches=CASES, header=header)
+    print(f"{name}, {vin} V, IL {load * 1e3:g} mA: from the op {bench['vout_v']:.5f} V and {bench['iq_ua']:.3f} uA, "
+          f"after a power-up {power_up['vout_v']:.5f} V and {power_up['iq_ua']:.3f} uA")
+    assert abs(bench["vout_v"] - power_up["vout_v"]) < 0.5e-3
+    assert bench["iq_ua"] == pytest.approx(power_up["iq_ua"], rel=0.01)
 
 
 def test_dc_point_at_full_load_leaves_room_for_m5(tmp_path):

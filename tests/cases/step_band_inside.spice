@@ -1,6 +1,6 @@
 * Stand-in regulator: VOUT ends the checked window after r3 1.9 mV above its dc value, inside the 2 mV band
 .subckt verdrop_ldo VIN VOUT VSS VREF
 rq VIN VSS 400k
-vwave VOUT VSS pwl(0 0 20u 1.2 {r3} 1.2 {r3+50n} 1.13 {r3+150n} 1.2 {f3-1.5u} 1.2 {f3-1.49u} 1.2019
+vwave VOUT VSS pwl(0 1.2 {r3} 1.2 {r3+50n} 1.13 {r3+150n} 1.2 {f3-1.5u} 1.2 {f3-1.49u} 1.2019
 + {f3} 1.2019 {f3+10n} 1.2)
 .ends

@@ -4,7 +4,7 @@
 * 30 mV after the releases f3 and f5.
 .subckt verdrop_ldo VIN VOUT VSS VREF
 rq VIN VSS 400k
-vwave VOUT VSS pwl(0 0 20u 1.2
+vwave VOUT VSS pwl(0 1.2
 + {r2} 1.2 {r2+50n} 1.24 {r2+150n} 1.2
 + {f2} 1.2 {f2+50n} 1.29 {f2+150n} 1.2
 + {r3} 1.2 {r3+50n} 1.12 {r3+150n} 1.2

@@ -4,7 +4,7 @@
 * and drops of 30 and 45 mV after f3 and f5.
 .subckt verdrop_ldo VIN VOUT VSS VREF
 rq VIN VSS 400k
-vwave VOUT VSS pwl(0 0 20u 1.2
+vwave VOUT VSS pwl(0 1.2
 + {r2} 1.2 {r2+50n} 1.225 {r2+150n} 1.2
 + {f2} 1.2 {f2+50n} 1.26 {f2+150n} 1.2
 + {r3} 1.2 {r3+50n} 1.15 {r3+150n} 1.2

@@ -1,0 +1,6 @@
+* Stand-in regulator whose waveform holds a word where a voltage belongs
+.subckt verdrop_ldo VIN VOUT VSS VREF
+iq VIN VSS 4u
+fload VIN VSS vwave -1
+vwave VOUT VSS pwl(0 0 1u 0 24u 1.1 25u rising 26u 1.2)
+.ends
