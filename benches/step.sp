@@ -10,9 +10,9 @@ xcl vout 0 verdrop_cload cload={cload}
 * at hundreds of volts. Skip it and the gmin steps, so the op comes from source stepping, which
 * raises every source from zero as a slow power-up would. At zero sources some nodes float and
 * an iterate overflowed the resistor's body expression, an ngspice error, in one mismatch
-* sample. A shunt of 1 POhm from every node to ground gives them a path, and its 7,500 nodes
-* draw about 15 pA in all.
-.options noopiter gminsteps=0 rshunt=1e15
+* sample. A shunt of 10 TOhm from every node to ground gives them a path, and its 7,500 nodes
+* draw about 1.5 nA in all.
+.options noopiter gminsteps=0 rshunt=1e13
 
 * Edge train. Each edge is 100 ns long, and its delay runs from the end of the edge before it.
 *   edge  load        delay     settling checked after it

@@ -22,8 +22,8 @@ def step(case, tmp_path):
 
 def dc(case, tmp_path, load="1m"):
     figures = run_bench("dc", [CASES / f"dc_{case}.spice", LOAD], {"vdd": 1.6, "iload": load}, tmp_path)
-    shown = {name: figures.get(name) for name in ("vout_op", "vout_v", "iq_ua", "vout_read_v", "iq_read_ua",
-                                                   "drift_mv", "false_point")}
+    shown = {name: figures.get(name) for name in ("vout_start", "vout_v", "iq_ua", "vout_read_v", "iq_read_ua",
+                                                   "drift_mv", "powerup", "false_point")}
     print(f"dc_{case}, IL {load}: {shown}")
     return figures
 
@@ -150,8 +150,35 @@ def test_iq_is_the_supply_current_less_the_load(load, tmp_path):
 def test_mean_must_hold_within_1_mv(case, printed, tmp_path):
     figures = dc(case, tmp_path)
     assert figures["drift_mv"] == pytest.approx(0.95 if printed else 1.05, abs=0.005)
+    assert figures["powerup"] == (0 if printed else 1)
     assert ("vout_v" in figures) is printed
     assert ("iq_ua" in figures) is printed
+
+
+def test_op_that_drifts_is_read_again_after_a_power_up(tmp_path):
+    figures = dc("drift_op_only", tmp_path)
+    assert figures["op_drift_mv"] == pytest.approx(1.05, abs=0.005)
+    assert figures["op_false_point"] == 0
+    assert figures["powerup"] == 1
+    assert figures["attempts"] == 1
+    assert figures["drift_mv"] == pytest.approx(0, abs=0.005)
+    assert figures["vout_v"] == pytest.approx(1.20105, abs=1e-6)
+
+
+def test_false_op_is_read_again_after_a_power_up(tmp_path):
+    figures = dc("node_op_only", tmp_path)
+    assert figures["op_false_point"] == 1
+    assert figures["powerup"] == 1
+    assert figures["attempts"] == 1
+    assert figures["largest_node_v"] == pytest.approx(1.6, abs=1e-6)
+    assert figures["false_point"] == 0
+    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_quiet_op_is_read_without_a_power_up(tmp_path):
+    figures = dc("high_first", tmp_path)
+    assert figures["powerup"] == 0
+    assert "op_false_point" not in figures and "op_drift_mv" not in figures
 
 
 def test_current_fed_back_into_vin_leaves_the_dc_figures_missing(tmp_path):
@@ -179,7 +206,8 @@ def test_dc_false_point_turns_on_a_node_beyond_10_v(case, false, tmp_path):
 
 def test_low_dc_point_from_the_op_fails_the_vout_row(tmp_path):
     figures = dc("two_points", tmp_path, "5m")
-    assert figures["vout_op"] == pytest.approx(0.852, abs=1e-3)
+    assert figures["vout_start"] == pytest.approx(0.852, abs=1e-3)
+    assert figures["powerup"] == 0
     assert "vout_v" in figures
     assert figures["vout_v"] < 1.14
 
@@ -287,6 +315,17 @@ def test_missing_deck_fails(tmp_path):
 
 
 # printed figures
+
+def test_a_repeated_measure_keeps_its_last_value():
+    text = "low = 1.10 at= 1e-06\nlow = 1.19 at= 2e-06\nvout_v = 1.19\n"
+    assert printed_figures(text) == {"low": 1.19, "vout_v": 1.19}
+
+
+@pytest.mark.parametrize("text", ["low = 1.1\nlow = 1.19 at= 2e-06\n", "low = 1.1 at= 1e-06\nlow = 1.19\n"])
+def test_a_figure_and_a_measure_of_one_name_fail(text):
+    with pytest.raises(SimulationError):
+        printed_figures(text)
+
 
 def test_figures_are_read_from_echo_and_meas_lines():
     text = "Note: a line\nvout_v = 1.2\ndc_none             =  1.199e+00 from=  1.58e-04 to=  1.6e-04\nlabel = open\n"

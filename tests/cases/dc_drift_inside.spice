@@ -2,5 +2,5 @@
 .subckt verdrop_ldo VIN VOUT VSS VREF
 iq VIN VSS 4u
 fload VIN VSS vwave -1
-vwave VOUT VSS pwl(0 1.2 {tread-tspan-10n} 1.2 {tread-tspan} 1.20095)
+vwave VOUT VSS pwl(0 1.2 {tread_op-tspan-10n} 1.2 {tread_op-tspan} 1.20095)
 .ends

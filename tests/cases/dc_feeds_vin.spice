@@ -2,5 +2,5 @@
 .subckt verdrop_ldo VIN VOUT VSS VREF
 iback VSS VIN 4u
 fload VIN VSS vwave -1
-vwave VOUT VSS pwl(0 1.2 {tread} 1.2)
+vwave VOUT VSS pwl(0 1.2 {tread_op} 1.2)
 .ends

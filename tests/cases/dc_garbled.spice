@@ -2,5 +2,5 @@
 .subckt verdrop_ldo VIN VOUT VSS VREF
 iq VIN VSS 4u
 fload VIN VSS vwave -1
-vwave VOUT VSS pwl(0 1.2 {tread-10u} settled)
+vwave VOUT VSS pwl(0 1.2 {tread_op-10u} settled)
 .ends

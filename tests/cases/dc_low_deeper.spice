@@ -3,6 +3,6 @@
 .subckt verdrop_ldo VIN VOUT VSS VREF
 iq VIN VSS 4u
 fload VIN VSS vwave -1
-vwave VOUT VSS pwl(0 1.2 {tread-15u} 1.2 {tread-14u} 1.22 {tread-13u} 1.2 {tread-8u} 1.2 {tread-7u} 1.17
-+ {tread-6u} 1.2)
+vwave VOUT VSS pwl(0 1.2 {tread_op-15u} 1.2 {tread_op-14u} 1.22 {tread_op-13u} 1.2 {tread_op-8u} 1.2 {tread_op-7u} 1.17
++ {tread_op-6u} 1.2)
 .ends

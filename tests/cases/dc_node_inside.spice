@@ -2,7 +2,7 @@
 .subckt verdrop_ldo VIN VOUT VSS VREF
 iq VIN VSS 4u
 fload VIN VSS vwave -1
-vwave VOUT VSS pwl(0 1.2 {tread} 1.2)
-vfar far VSS pwl(0 0 {tread-10u} 0 {tread-5u} -9.9)
+vwave VOUT VSS pwl(0 1.2 {tread_op} 1.2)
+vfar far VSS pwl(0 0 {tread_op-10u} 0 {tread_op-5u} -9.9)
 rfar far VSS 1meg
 .ends

@@ -30,20 +30,26 @@ def bench_deck(name, cells, params, benches=BENCHES, header=()):
 
 def printed_figures(text):
     """Every 'name = number' line that a run printed. Lines whose value is no number are not figures; a figure
-    printed twice with two values, or printed as nan or inf, fails."""
+    printed twice with two values, or printed as nan or inf, fails. A measure line (one with a tail such as
+    'from=') is taken from the last run of a repeated analysis."""
     found = {}
+    measured = set()
     for line in text.splitlines():
         match = PRINTED.match(line)
         if not match:
             continue
-        name, value = match.group(1), match.group(2)
+        name, value, tail = match.group(1), match.group(2), match.group(3)
         try:
             number = float(value)
         except ValueError:
             continue
         if math.isnan(number) or math.isinf(number):
             raise SimulationError(f"{name} is printed as {value}")
-        if name in found and found[name] != number:
+        if tail:
+            if name in found and name not in measured:
+                raise SimulationError(f"{name} is printed both as a figure and as a measure")
+            measured.add(name)
+        elif name in measured or (name in found and found[name] != number):
             raise SimulationError(f"{name} is printed twice, as {found[name]} and {number}")
         found[name] = number
     return found

@@ -61,21 +61,33 @@ Two habits of Magic 8.3.629 are handled in the script. After `extresist` it keep
 
 ## Benches
 
-Both benches instantiate `verdrop_ldo` with VSS on ground and VREF an ideal 0.6 V source outside the block, and both start from a power-up, a 1 us VIN ramp from 0 V, because an operating point of the full netlist can land on a second or a false point (see Known problems).
+All three benches instantiate `verdrop_ldo` with VSS on ground and VREF an ideal 0.6 V source outside the block. The dc and step benches start from the operating point with VIN steady at the row's supply, and the start-up bench carries the power-up from a 1 us VIN ramp.
 
-`benches/dc.sp` loads VOUT with a current sink of exactly `iload` above 0.3 V, which falls to zero below 0.3 V as a saturated transistor sink would, and with 50 pF of bench load. It reads the point in the 20 us up to 200 us, where the slowest power-up had been within 1 mV for 70 us. The figures are:
+### Operating point
+
+An op of the full netlist is fragile, for two reasons. The voltage term of the res_xhigh_po body gives the equations a false branch (see False points), and the circuit itself has more than one equilibrium at some points and mismatch samples (see Known problems). In a sweep of the 180 dc runs of the rows on the own extraction, Newton from the all-zero guess landed on the false branch in 7 runs (nodes at up to 1.7 kV) and ended in an ngspice error in 3 more, and dynamic gmin stepping landed on it in 4 and ended in an error in 3. The dc and step decks therefore skip both with `.options noopiter gminsteps=0`, so the op comes from ngspice's adaptive source stepping, which raises every source from zero in the way a slow power-up does. With `rshunt`, every node gets a 10 TOhm path to ground, so that no node floats at zero sources, where an iterate once overflowed the resistor's body expression. The 7,500 nodes of the extraction then draw about 1.5 nA in all, against an Iq of 4 to 6 uA.
+
+Source stepping still ended on a false or an unstable point in 2 of the 180 dc runs on one extraction (tt, 2.0 V, 5 mA, sample 1, and ss_cold, 2.0 V, 5 mA, where VOUT started at 0.728 V and climbed), and in 1 of 180 with a 1 POhm shunt, which aborted the transient. ngspice takes the op again for every transient, from the state the last analysis left, and which point it finds changes with the shunt, the tolerances and the order of the extracted netlist, so no setting was found that is right everywhere. The dc bench therefore repeats a run whose op is false, or whose mean still drifts by more than 1 mV, as a power-up from a 1 us VIN ramp (`alterparam powerup=1` and `reset`), read over the same two spans up to 200 us. It prints `op_false_point` and `op_drift_mv` for the op it gave up on, and `powerup` = 1. A wrong op can therefore only fail a row or cost a power-up: the dc bench prints the point that it settles on, and the stand-in `tests/cases/dc_two_points.spice`, which holds a stable point at 0.852 V beside the one at 1.2 V, shows that an op on the low point prints `vout_v` = 0.852 V, which fails the vout row. The step bench has no such fallback, and its op held at every one of its 20 runs on both extractions that were swept. A transient from an op on the false branch can abort before anything is scanned, which voids the run. That was seen once, with the 1 POhm shunt, and not with the 10 TOhm one.
+
+### dc
+
+`benches/dc.sp` loads VOUT with a current sink of exactly `iload` above 0.3 V, which falls to zero below 0.3 V as a saturated transistor sink would, and with 50 pF of bench load. After a quiet 5 us from the op it reads the point over the 20 us up to 45 us, and after the power-up of a repeated run over the 20 us up to 200 us. The figures are:
 
 | Figure | Meaning |
 |---|---|
 | `vout_v` | the sample in the read window farthest from the nominal 1.2 V, so that a ripple counts against either bound |
 | `iq_ua` | the mean VIN current less the mean load current in the read window |
+| `vout_start` | VOUT at the start of the transient, the op or 0 V |
+| `powerup`, `op_false_point`, `op_drift_mv` | 1 when the run was repeated as a power-up, and why |
 | `drift_mv`, `ripple_mv` | the change of the mean of VOUT from the 20 us before, and its peak to peak in the read window |
 | `t_settle_us` | the last time VOUT stood more than 1 mV from its final mean |
 | `largest_node_v`, `attempts`, `false_point` | the node scan and the repeats of a false run, see below |
 
-`vout_v` and `iq_ua` are printed only when the mean moved less than 1 mV, so a point that is still drifting leaves the rows missed.
+`vout_v` and `iq_ua` are printed only when the mean moved by at most 1 mV, so a point that the op found but that the circuit leaves still drifts and leaves the rows missed.
 
-`benches/step.sp` loads VOUT with `verdrop_cload` at `cload`, waits 160 us after the power-up, and drives the train written as a table in the deck: a 0 to 5 mA edge from rest, a release after 12 us, a second edge after another 12 us, then re-steps at 100 ns, 300 ns, 1 us and 5 us after the end of a release, each held for 12 us, and a last release. Every edge takes 100 ns. The dc values are the mean of VOUT over the 2 us before the first edge (no load) and before the first release (5 mA), and every deviation is taken from the dc value of the load before its edge. A checked window has settled when VOUT lies within 2 mV of the dc value of its new load for its last 2 us, and the power-up must have held within 2 mV for the 10 us before the first edge. The windows after each rising edge, after the first release and after the last release are checked.
+### step
+
+`benches/step.sp` loads VOUT with `verdrop_cload` at `cload` and drives the train written as a table in the deck: 12 us after the op a 0 to 5 mA edge from rest, a release after 12 us, a second edge after another 12 us, then re-steps at 100 ns, 300 ns, 1 us and 5 us after the end of a release, each held for 12 us, and a last release. Every edge takes 100 ns. The dc values are the mean of VOUT over the 2 us before the first edge (no load) and before the first release (5 mA), and every deviation is taken from the dc value of the load before its edge. A checked window has settled when VOUT lies within 2 mV of the dc value of its new load for its last 2 us, and the op must have held within 2 mV for the 10 us before the first edge. The windows after each rising edge, after the first release and after the last release are checked. The windows keep their 12 us, twice the 5 us drain time of a release at IL = 0 and 300 pF plus the 2 us of the settling rule, because the present circuit needs all of it after a rising edge (5 to 10.5 us to the last sample outside the band after the first edge).
 
 | Figure | Meaning |
 |---|---|
@@ -83,15 +95,32 @@ Both benches instantiate `verdrop_ldo` with VSS on ground and VREF an ideal 0.6 
 | `drop_raw_mv`, `rise_raw_mv` | the same, printed whether or not the train settled |
 | `rise_after_step_mv`, `drop_after_release_mv` | the worst rise after a rising edge and the worst drop after a release |
 | `drop_r1_mv` to `drop_r6_mv`, `rise_f1_mv` to `rise_f6_mv` | the deviation after each edge |
-| `settle_up_us`, `settle_r1_us` and the others | the time from the edge to the last sample outside the band, for each checked window |
-| `train_settled` | 1 when the power-up and every checked window have settled |
+| `settle_op_us`, `settle_r1_us` and the others | the last sample outside the band before the first edge, and the time from each checked edge to the last sample outside the band |
+| `train_settled` | 1 when the op and every checked window have settled |
 | `largest_node_v`, `attempts`, `false_point` | the node scan and the repeats of a false run, see below |
 
-The dip after an edge bottoms out about 35 ns after the edge starts. The deck runs with `reltol=1e-4` and `trtol=1` and a 1 us ceiling on the time step, which found the depth of that dip within 0.7 mV of a run with a 1 ns ceiling on the schematic at tt and 1.6 V, and within 1.1 mV (own extraction) and 3.7 mV (schematic and sign-off's netlist) at tt and 1.8 V, at a tenth of the time. Those comparisons were made with scratch decks that are not kept.
+The dip after an edge bottoms out about 35 ns after the edge starts. The deck runs with `reltol=1e-4` and `trtol=1` and a 1 us ceiling on the time step, which found the depth of that dip within 0.7 mV of a run with a 1 ns ceiling on the schematic at tt and 1.6 V, and within 1.1 mV (own extraction) and 3.7 mV (schematic and sign-off's netlist) at tt and 1.8 V, at a tenth of the time. Those comparisons were made with scratch decks that are not kept. With `reltol=1e-3` the first dip at tt, 1.6 V and 50 pF on the own extraction read 469 mV instead of 486 mV, and with `trtol=7` 482 mV, so neither is used.
 
-The res_xhigh_po body model of the kit loses resistance above some 90 V across a segment and turns negative beyond. A transient step can land on that branch, with nodes inside a ladder at hundreds of volts, and stay there, because it satisfies the circuit's equations. Such a state was seen four times while the benches were written: at sf_cold with a 200 ns ceiling on the schematic (node B at 2.5 V, VOUT 0.878 V), at tt with a 100 ns ceiling on the schematic (Z at -55 kV, VOUT 1.785 V), and in two mismatch samples at tt, 2.0 V and 5 mA with the 1 us ceiling on the extracted cell (VOUT 1.906 V, and VOUT 0.621 V with ladder nodes at -1,146 V). In two of them the block fed current back into VIN, and in the other two it drew its normal current, so the ports alone cannot tell such a state from a true low point. Both benches therefore write every node voltage at the read time (the end of the train in the step bench) to a raw file, and `verdrop/regulator/rails.py` returns the largest magnitude, because the nets of the own extraction have no fixed names. A run with a node beyond 10 V, or whose VIN supplies less than the load, is judged false and repeated with a ceiling of 100 ns and then 10 ns, and no judged figure is printed after the third false run. The first of the two mismatch samples came back at VOUT = 1.209 V on its second attempt. A false state that never leaves the rails by 10 V would go unseen, but none of the four came near that bound.
+### start-up
 
-The measurement statements of both decks are held by `tests/test_bench_statements.py`, which runs the decks in plain ngspice on stand-in regulators whose VOUT follows a written waveform (`tests/cases/dc_*.spice` and `step_*.spice`). `tests/test_regulator.py` holds the dc bench on the schematic at tt, 1.8 V and no load against the operating point within 0.5 mV and 1%.
+`benches/startup.sp` ramps VIN from 0 V to the row's supply in 1 us at t = 0, into `verdrop_cload` at `cload` and a resistor that draws `iload` at 1.2 V (1.2 TOhm at IL = 0). `t_start_us` is the later of the last rising crossing of 1.14 V and the last falling crossing of 1.26 V, each interpolated by ngspice, so the time from the start of the ramp until VOUT stays within 1.2 V +-5%. The run lasts 200 us, because the slowest power-up of the former dc bench took 130 us to come within 1 mV of its final value. VOUT has stayed when it lies within the window over the last two 20 us spans and their means differ by at most 1 mV, since the loop has then settled and nothing later can take VOUT out again. Only then is `t_start_us` printed, so a start-up that ends outside the window, or is still drifting, leaves the row without a figure.
+
+| Figure | Meaning |
+|---|---|
+| `t_start_us` | the start-up time, printed only when VOUT has stayed and the run is not false |
+| `t_start_raw_us` | the same, printed always, and 200 us when VOUT ends outside the window |
+| `vout_end_v`, `iq_end_ua` | the mean of VOUT and the VIN current less the load current over the last 20 us, the dc point that the power-up reaches |
+| `peak_v`, `startup_overshoot_mv` | the highest VOUT of the run, and its distance above 1.2 V |
+| `drift_mv`, `ripple_mv`, `stayed` | the change of the mean between the last two spans, the peak to peak over both, and 1 when VOUT has stayed |
+| `largest_node_v`, `attempts`, `false_point` | the node scan and the repeats of a false run, see below |
+
+### False points
+
+The res_xhigh_po body model of the kit loses resistance above some 90 V across a segment and turns negative beyond. A transient step can land on that branch, with nodes inside a ladder at hundreds of volts, and stay there, because it satisfies the circuit's equations. Such a state was seen four times while the first benches were written: at sf_cold with a 200 ns ceiling on the schematic (node B at 2.5 V, VOUT 0.878 V), at tt with a 100 ns ceiling on the schematic (Z at -55 kV, VOUT 1.785 V), and in two mismatch samples at tt, 2.0 V and 5 mA with the 1 us ceiling on the extracted cell (VOUT 1.906 V, and VOUT 0.621 V with ladder nodes at -1,146 V). In two of them the block fed current back into VIN, and in the other two it drew its normal current, so the ports alone cannot tell such a state from a true low point. Every bench therefore writes every node voltage at the read time (the end of the run in the step and start-up benches) to a raw file, and `verdrop/regulator/rails.py` returns the largest magnitude, because the nets of the own extraction have no fixed names. A run with a node beyond 10 V, or whose VIN supplies less than the load, is judged false and repeated with a ceiling of 100 ns and then 10 ns, and no judged figure is printed after the third false run. An op on the false branch gives the same false run each time, so it too prints nothing. A false state that never leaves the rails by 10 V would go unseen, but none of those seen came near that bound.
+
+### Tests of the decks
+
+The measurement statements of the three decks are held by `tests/test_bench_statements.py`, which runs the decks in plain ngspice on stand-in regulators whose VOUT follows a written waveform (`tests/cases/dc_*.spice`, `step_*.spice` and `startup_*.spice`). Each limit of a deck's own rules has a case just inside and just past it, the worst of two unequal deviations is taken in both orders, and a garbled waveform and a missing cell fail the run. `tests/test_regulator.py` holds the dc bench against its former power-up form (`tests/cases/dc_powerup.sp`) on the schematic at one point of each corner, within 0.5 mV in VOUT and 1% in Iq.
 
 ## Figures
 
@@ -146,11 +175,13 @@ The same circuit was run twice more while the benches were written, in the work 
 
 ## Known problems
 
-These are the open results of the benches and checks above. The first two are listed cases in `tests/misses.md`.
+These are the open results of the benches and checks above. The first and the fourth are listed cases in `tests/misses.md`.
 
-- The current loop holds a limit cycle at 3 to 5 MHz once a load flows, with G still. The dc bench reads up to 15.7 mV peak to peak of ripple at sf_cold, and after a load edge the cycle grows so large that no step train settles. The mirrors switch fully on and off around the weak pull-down of MS3, which the small-signal model of the sizing cannot show. The current amplifier is redesigned in the load-step study.
-- At fs_hot, 1.6 V and 5 mA, the operating point found without Newton's first iteration is a second, self-consistent point at VOUT = 0.852 V. Plain Newton finds 1.2009 V, and the dc bench's power-up ends at 1.2006 V, so a power-up does not end at the low point. Whether a load step can reach it is not known while the trains do not settle.
-- The op of the full netlist is fragile, and a transient can land on a false point too, both because of the voltage term of the res_xhigh_po body (see Benches). `verdrop/regulator/quick.py` rejects an op whose lead network carries current or whose FB lies outside the rails, and the benches repeat a run with a node beyond 10 V or whose block feeds VIN.
+- The current loop holds a limit cycle at 3 to 5 MHz once a load flows, with G still. After a power-up the former dc bench read up to 15.7 mV peak to peak of ripple at sf_cold, and after a load edge the cycle grows so large that no step train settles. The mirrors switch fully on and off around the weak pull-down of MS3, which the small-signal model of the sizing cannot show. The current amplifier is redesigned in the load-step study.
+- The dc bench started from the op sees less of that limit cycle than a power-up excites. On the same extraction, 58 of the 180 dc runs showed more than 1 mV of ripple after a power-up and 7 from the op, and the worst-sample `vout_v` moved by up to 10.7 mV towards 1.2 V (sf_cold, 2.0 V, 0.1 mA), while the mean of VOUT agreed within 0.49 mV at every run. The ripple remains visible in the start-up bench (`ripple_mv`, up to 4.8 mV at sf_cold, 5 mA) and it keeps every step train from settling, so the step rows stay missed. Once a circuit regulates without a limit cycle, both forms read the same point.
+- At tt, 1.6 V and 5 mA, mismatch sample 21 has a second stable dc point. The op from source stepping and the former power-up both end at VOUT = 1.1469 V. In scratch runs with ngspice's default compatibility mode instead of the one sign-off sets, gmin stepping and a node set on VOUT found 1.1588 V instead, and a transient of 400 us from that op held it within 0.003 mV. The benches read the lower point, which is the one a power-up reaches. The cause has not been traced yet, and it bears on the spread of VOUT under mismatch.
+- At fs_hot, 1.6 V and 5 mA on the schematic, the operating point found by gmin stepping without Newton's first iteration (`verdrop/regulator/quick.py`) is a second, self-consistent point at VOUT = 0.852 V. Plain Newton finds 1.2009 V. The benches' op from source stepping ends at 1.2006 V on the extraction, as does the start-up bench's power-up, and the op lies within 0.41 mV of the former power-up on the schematic. Whether a load step can reach the low point is not known while the trains do not settle.
+- The op of the full netlist is fragile, and a transient can land on a false point too, both because of the voltage term of the res_xhigh_po body (see Benches). The benches take the op from source stepping with a 1 POhm shunt on every node, and repeat a run with a node beyond 10 V or whose block feeds VIN. `verdrop/regulator/quick.py` rejects an op whose lead network carries current or whose FB lies outside the rails. The choice of op method rests on the 180 dc runs compared above, and a later circuit or sample can still find a method's weak spot, so a changed design must be checked against the start-up bench's end point.
 - Mirror 2 is `pfet_01v8`, which breaks the specification's rule of lvt devices on the signal path (`open:ldo:lvt_signal_path`).
 - The bias loop holds X 0.3% to 9.7% above VREF, worst at the hot corners and 2.0 V, from drain-voltage differences in its mirrors, so IA0 is 0.84 to 0.92 uA instead of 0.80 uA. These figures come from a scratch deck of the first compile that is not kept.
 - ngspice applies no temperature coefficient to the res_xhigh_po body (see `doc/primitives.md`), so every bias current above drifts less in simulation than on silicon.
