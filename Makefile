@@ -64,8 +64,10 @@ views: layouts sizing
 rules: layouts
 	$(PYTHON) -m verdrop.rules $(GDS_DIR)/*.gds
 
+# two workers, one test file each, because some files share a module fixture and a run folder;
+# each test's printed figures come in the summary at the end
 pytest: $(STAMP) layouts sizing
-	$(PYTHON) -m pytest -v -s tests
+	$(PYTHON) -m pytest -v -n 2 --dist loadfile -rP tests
 
 test: layouts sizing pytest rules signoff
 

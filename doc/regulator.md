@@ -124,63 +124,174 @@ The measurement statements of the three decks are held by `tests/test_bench_stat
 
 ## Figures
 
-The figures below are from `.ci/run` on a clean clone of commit c12403d, whose `signoff run signoff/ldo.toml` simulated the own extraction of `verdrop_ldo` with each corner's process, temperature and passives, and VIN as listed.
+The figures below are from `.ci/run` on a clean clone of commit 5994d56 on two cores, whose `signoff run signoff/ldo.toml` simulated the own extraction of `verdrop_ldo` with each corner's process, temperature and passives, and VIN as listed. The later commits change only the test runner and the documents.
 
-| Corner | VIN | VOUT, IL 0 | Iq, IL 0 | VOUT, 0.1 mA | VOUT, 1 mA | VOUT, 5 mA | Largest ripple |
+### dc
+
+| Corner | VIN | VOUT, IL 0 | Iq, IL 0 | VOUT, 0.1 mA | VOUT, 1 mA | VOUT, 5 mA | Largest ripple | Power-ups |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.6 V | 1.1998 V | 4.69 uA | 1.1998 V | 1.1998 V | 1.1996 V | 0.4 mV | 0 |
+| tt | 1.8 V | 1.1999 V | 4.74 uA | 1.1999 V | 1.1999 V | 1.1999 V | 0.1 mV | 0 |
+| tt | 2.0 V | 1.2000 V | 4.78 uA | 1.1999 V | 1.1999 V | 1.2000 V | 0.2 mV | 0 |
+| ss_cold | 1.6 V | 1.1999 V | 3.98 uA | 1.1977 V | 1.1999 V | 1.1997 V | 4.3 mV | 0 |
+| ss_cold | 1.8 V | 1.2000 V | 4.03 uA | 1.1969 V | 1.1981 V | 1.1996 V | 5.9 mV | 0 |
+| ss_cold | 2.0 V | 1.2001 V | 4.08 uA | 1.1974 V | 1.2002 V | 1.1954 V | 7.8 mV | 1 |
+| ff_hot | 1.6 V | 1.1996 V | 5.63 uA | 1.1996 V | 1.1996 V | 1.1996 V | 0.0 mV | 0 |
+| ff_hot | 1.8 V | 1.1998 V | 5.67 uA | 1.1998 V | 1.1998 V | 1.1998 V | 0.0 mV | 0 |
+| ff_hot | 2.0 V | 1.1998 V | 5.71 uA | 1.1998 V | 1.1998 V | 1.1998 V | 0.0 mV | 0 |
+| sf_cold | 1.6 V | 1.1999 V | 4.05 uA | 1.1998 V | 1.1999 V | 1.1999 V | 0.1 mV | 0 |
+| sf_cold | 1.8 V | 1.1999 V | 4.10 uA | 1.2048 V | 1.1999 V | 1.1987 V | 8.4 mV | 0 |
+| sf_cold | 2.0 V | 1.2000 V | 4.15 uA | 1.1967 V | 1.1985 V | 1.1988 V | 6.1 mV | 0 |
+| fs_hot | 1.6 V | 1.2006 V | 5.60 uA | 1.2006 V | 1.2006 V | 1.2006 V | 0.0 mV | 0 |
+| fs_hot | 1.8 V | 1.2009 V | 5.64 uA | 1.2009 V | 1.2009 V | 1.2009 V | 0.0 mV | 0 |
+| fs_hot | 2.0 V | 1.2010 V | 5.68 uA | 1.2011 V | 1.2010 V | 1.2010 V | 0.1 mV | 0 |
+
+Every point regulates within 5 mV of 1.2 V, from 1.1954 V (ss_cold, 2.0 V, 5 mA) to 1.2048 V (sf_cold, 1.8 V, 0.1 mA), and Iq is at most 5.71 uA (ff_hot, 2.0 V), which meets the 20 uA row and the 10 uA stretch row. The largest ripple column is the peak to peak in the read window at any load of the row, and the last column counts the runs that fell back to a power-up. At ss_cold, 2.0 V and 5 mA the op was false and the power-up read 1.1954 V with 7.8 mV of ripple. The mismatch rows ran 30 samples at tt, 1.6 and 2.0 V, no load and 5 mA. Over them VOUT spans 1.1466 to 1.2427 V, the lowest (sample 21 at 1.6 V and 5 mA) 6.6 mV inside the bound, and Iq at no load spans 4.30 to 5.27 uA. Five of the 120 mismatch runs fell back to a power-up, and no run was false or voided.
+
+### start-up
+
+| Corner | CL | IL | t_start | VOUT at the end | Peak above 1.2 V | Ripple | Attempts |
 |---|---|---|---|---|---|---|---|
-| tt | 1.6 V | 1.1999 V | 4.68 uA | 1.1975 V | 1.1996 V | 1.1997 V | 4.1 mV |
-| tt | 1.8 V | 1.1999 V | 4.72 uA | 1.1969 V | 1.1992 V | 1.1995 V | 5.2 mV |
-| tt | 2.0 V | 1.2000 V | 4.76 uA | 1.1965 V | 1.1996 V | 1.1987 V | 6.0 mV |
-| ss_cold | 1.6 V | 1.1999 V | 3.97 uA | 1.1957 V | 1.1966 V | 1.1968 V | 6.9 mV |
-| ss_cold | 1.8 V | 1.2000 V | 4.02 uA | 1.1950 V | 1.1957 V | 1.1961 V | 8.2 mV |
-| ss_cold | 2.0 V | 1.2001 V | 4.06 uA | 1.2061 V | 1.1944 V | 1.1956 V | 11.7 mV |
-| ff_hot | 1.6 V | 1.1996 V | 5.62 uA | 1.1996 V | 1.1996 V | 1.1995 V | 0.2 mV |
-| ff_hot | 1.8 V | 1.1998 V | 5.66 uA | 1.1997 V | 1.1998 V | 1.1998 V | 0.1 mV |
-| ff_hot | 2.0 V | 1.1999 V | 5.70 uA | 1.1998 V | 1.1999 V | 1.1999 V | 0.1 mV |
-| sf_cold | 1.6 V | 1.1999 V | 4.03 uA | 1.1953 V | 1.1962 V | 1.1964 V | 7.6 mV |
-| sf_cold | 1.8 V | 1.2000 V | 4.09 uA | 1.2057 V | 1.1946 V | 1.1938 V | 11.3 mV |
-| sf_cold | 2.0 V | 1.2000 V | 4.13 uA | 1.2071 V | 1.2053 V | 1.1948 V | 12.8 mV |
-| fs_hot | 1.6 V | 1.2006 V | 5.59 uA | 1.2006 V | 1.2006 V | 1.2006 V | 0.0 mV |
-| fs_hot | 1.8 V | 1.2009 V | 5.63 uA | 1.2010 V | 1.2009 V | 1.2010 V | 0.0 mV |
-| fs_hot | 2.0 V | 1.2011 V | 5.66 uA | 1.2011 V | 1.2011 V | 1.2011 V | 0.1 mV |
+| tt | 50 pF | 0 mA | 55.6 us | 1.1999 V | -0.1 mV | 0.0 mV | 1 |
+| tt | 50 pF | 5 mA | 57.1 us | 1.1999 V | 1.0 mV | 1.6 mV | 1 |
+| tt | 300 pF | 0 mA | 55.4 us | 1.1999 V | -0.1 mV | 0.0 mV | 1 |
+| tt | 300 pF | 5 mA | 56.5 us | 1.1999 V | 1.1 mV | 2.3 mV | 1 |
+| ss_cold | 50 pF | 0 mA | 62.4 us | 1.1999 V | -0.1 mV | 0.1 mV | 1 |
+| ss_cold | 50 pF | 5 mA | 65.3 us | 1.1998 V | 1.5 mV | 3.8 mV | 1 |
+| ss_cold | 300 pF | 0 mA | 61.9 us | 1.1999 V | -0.1 mV | 0.1 mV | 1 |
+| ss_cold | 300 pF | 5 mA | 65.8 us | 1.1998 V | 1.5 mV | 3.9 mV | 1 |
+| ff_hot | 50 pF | 0 mA | 63.8 us | 1.1999 V | -0.1 mV | 0.0 mV | 1 |
+| ff_hot | 50 pF | 5 mA | 51.0 us | 1.1999 V | -0.1 mV | 0.0 mV | 1 |
+| ff_hot | 300 pF | 0 mA | 62.8 us | 1.1999 V | -0.1 mV | 0.0 mV | 1 |
+| ff_hot | 300 pF | 5 mA | 51.8 us | 1.1999 V | -0.1 mV | 0.0 mV | 1 |
+| sf_cold | 50 pF | 0 mA | 56.1 us | 1.1999 V | -0.1 mV | 0.1 mV | 1 |
+| sf_cold | 50 pF | 5 mA | 58.3 us | 1.1998 V | 1.5 mV | 4.2 mV | 1 |
+| sf_cold | 300 pF | 0 mA | 55.9 us | 1.1999 V | -0.1 mV | 0.1 mV | 1 |
+| sf_cold | 300 pF | 5 mA | 59.6 us | 1.1999 V | 6.0 mV | 4.4 mV | 1 |
+| fs_hot | 50 pF | 0 mA | 66.6 us | 1.2006 V | 0.6 mV | 0.0 mV | 1 |
+| fs_hot | 50 pF | 5 mA | 59.9 us | 1.2006 V | 0.7 mV | 0.1 mV | 1 |
+| fs_hot | 300 pF | 0 mA | 66.2 us | 1.2006 V | 0.6 mV | 0.0 mV | 1 |
+| fs_hot | 300 pF | 5 mA | 60.3 us | 1.2006 V | 0.6 mV | 0.0 mV | 1 |
 
-Every point regulates within 7 mV of 1.2 V, and Iq is at most 5.70 uA (ff_hot, 2.0 V), which meets the 20 uA row and the 10 uA stretch row. With a load, the slow and cold corners and tt keep a ripple of a few millivolts, the limit cycle of the current loop in `tests/misses.md`, which the worst-sample reading of `vout_v` includes. The mismatch rows ran 30 samples at tt, 1.6 and 2.0 V, no load and 5 mA. Over them VOUT spans 1.1449 to 1.2438 V, the lowest (sample 21 at 2.0 V and 5 mA) 4.9 mV inside the bound, and Iq at no load spans 4.28 to 5.26 uA. No run of this build needed a second attempt, and no node of any run stood above VIN.
+VOUT stays within the window 51.0 to 66.6 us after the ramp starts at every corner and point, against the 5 us of the stretch row, so that row is missed and stays open. Every power-up ends on the same point as the dc bench's op, with its final mean within 0.09 mV of the dc bench's mean at the same corner, VIN and load (the resistor against the current sink at 5 mA), including fs_hot at 1.6 V and 5 mA, and none needed a finer time step except one false first attempt in an earlier run (sf_cold, 50 pF, 5 mA, on the tree of f4d324a with this change). The time is set by the error amplifier, which slews its 10 pF compensation capacitor with about 0.1 uA. A scratch deck on the schematic at tt, 1.8 V and 50 pF, which is not kept, showed G rising by 10 to 20 mV/us and VOUT reaching 1.14 V about 50 us after the ramp.
+
+### step
 
 | Corner | CL | VIN | Worst drop after a rising edge | Worst rise after a release | Rise while the load rises | Drop after a release | Settling after r1 | Settling after f1 | Attempts |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 50 pF | 1.6 V | 486 mV | 380 mV | 330 mV | 89 mV | 7.7 us | 11.4 us | 1 |
-| tt | 50 pF | 2.0 V | 469 mV | 425 mV | 535 mV | 41 mV | 5.1 us | 12.1 us | 1 |
-| tt | 300 pF | 1.6 V | 350 mV | 341 mV | 310 mV | 88 mV | 7.3 us | 11.5 us | 1 |
-| tt | 300 pF | 2.0 V | 343 mV | 352 mV | 481 mV | 88 mV | 5.1 us | 11.5 us | 1 |
-| ss_cold | 50 pF | 1.6 V | 412 mV | 358 mV | 297 mV | 70 mV | 10.6 us | 12.0 us | 1 |
-| ss_cold | 50 pF | 2.0 V | 391 mV | 377 mV | 463 mV | 56 mV | 8.7 us | 11.4 us | 1 |
-| ss_cold | 300 pF | 1.6 V | 338 mV | 312 mV | 276 mV | 70 mV | 10.1 us | 11.1 us | 1 |
-| ss_cold | 300 pF | 2.0 V | 308 mV | 315 mV | 436 mV | 69 mV | 9.3 us | 11.6 us | 1 |
-| ff_hot | 50 pF | 1.6 V | 578 mV | 393 mV | 361 mV | 113 mV | 5.0 us | 11.4 us | 1 |
-| ff_hot | 50 pF | 2.0 V | 562 mV | 488 mV | 594 mV | 88 mV | 5.5 us | 11.5 us | 1 |
-| ff_hot | 300 pF | 1.6 V | 376 mV | 376 mV | 362 mV | 95 mV | 4.9 us | 11.6 us | 1 |
-| ff_hot | 300 pF | 2.0 V | 392 mV | 408 mV | 521 mV | 112 mV | 6.1 us | 11.1 us | 1 |
-| sf_cold | 50 pF | 1.6 V | 408 mV | 347 mV | 285 mV | 70 mV | 8.1 us | 12.0 us | 1 |
-| sf_cold | 50 pF | 2.0 V | 388 mV | 366 mV | 531 mV | 58 mV | 8.2 us | 11.9 us | 1 |
-| sf_cold | 300 pF | 1.6 V | 321 mV | 299 mV | 261 mV | 71 mV | 8.0 us | 11.2 us | 1 |
-| sf_cold | 300 pF | 2.0 V | 293 mV | 305 mV | 532 mV | 63 mV | 8.9 us | 12.0 us | 1 |
-| fs_hot | 50 pF | 1.6 V | 592 mV | 392 mV | 372 mV | 100 mV | 5.8 us | 11.8 us | 1 |
-| fs_hot | 50 pF | 2.0 V | 576 mV | 502 mV | 510 mV | 113 mV | 5.4 us | 11.3 us | 1 |
-| fs_hot | 300 pF | 1.6 V | 395 mV | 382 mV | 373 mV | 128 mV | 5.8 us | 11.5 us | 1 |
-| fs_hot | 300 pF | 2.0 V | 404 mV | 421 mV | 429 mV | 72 mV | 6.4 us | 11.6 us | 1 |
+| tt | 50 pF | 1.6 V | 486 mV | 380 mV | 333 mV | 80 mV | 7.8 us | 12.1 us | 1 |
+| tt | 50 pF | 2.0 V | 469 mV | 425 mV | 536 mV | 39 mV | 5.1 us | 12.1 us | 1 |
+| tt | 300 pF | 1.6 V | 350 mV | 341 mV | 310 mV | 89 mV | 7.3 us | 12.1 us | 1 |
+| tt | 300 pF | 2.0 V | 343 mV | 352 mV | 481 mV | 85 mV | 4.7 us | 12.1 us | 1 |
+| ss_cold | 50 pF | 1.6 V | 412 mV | 358 mV | 297 mV | 70 mV | 10.6 us | 12.1 us | 1 |
+| ss_cold | 50 pF | 2.0 V | 391 mV | 377 mV | 463 mV | 56 mV | 8.7 us | 12.1 us | 1 |
+| ss_cold | 300 pF | 1.6 V | 340 mV | 312 mV | 276 mV | 70 mV | 10.1 us | 12.1 us | 1 |
+| ss_cold | 300 pF | 2.0 V | 299 mV | 315 mV | 435 mV | 67 mV | 9.3 us | 12.1 us | 1 |
+| ff_hot | 50 pF | 1.6 V | 578 mV | 393 mV | 361 mV | 113 mV | 5.0 us | 12.1 us | 1 |
+| ff_hot | 50 pF | 2.0 V | 562 mV | 488 mV | 594 mV | 89 mV | 5.5 us | 12.1 us | 1 |
+| ff_hot | 300 pF | 1.6 V | 375 mV | 376 mV | 362 mV | 87 mV | 4.8 us | 12.1 us | 1 |
+| ff_hot | 300 pF | 2.0 V | 392 mV | 408 mV | 521 mV | 111 mV | 6.5 us | 12.1 us | 1 |
+| sf_cold | 50 pF | 1.6 V | 407 mV | 347 mV | 285 mV | 70 mV | 8.1 us | 12.1 us | 1 |
+| sf_cold | 50 pF | 2.0 V | 389 mV | 366 mV | 531 mV | 58 mV | 8.5 us | 12.1 us | 1 |
+| sf_cold | 300 pF | 1.6 V | 319 mV | 299 mV | 261 mV | 71 mV | 8.6 us | 12.1 us | 1 |
+| sf_cold | 300 pF | 2.0 V | 294 mV | 305 mV | 532 mV | 65 mV | 9.3 us | 12.1 us | 1 |
+| fs_hot | 50 pF | 1.6 V | 592 mV | 392 mV | 372 mV | 99 mV | 5.8 us | 12.1 us | 1 |
+| fs_hot | 50 pF | 2.0 V | 576 mV | 502 mV | 510 mV | 109 mV | 5.4 us | 12.1 us | 1 |
+| fs_hot | 300 pF | 1.6 V | 399 mV | 382 mV | 373 mV | 127 mV | 5.8 us | 12.1 us | 1 |
+| fs_hot | 300 pF | 2.0 V | 404 mV | 421 mV | 429 mV | 74 mV | 6.4 us | 12.1 us | 1 |
 
-No train settles. After the first release VOUT stays more than 2 mV from its no-load value for the whole 12 us window at every corner, because only the nanoamperes of MS3 pull P down and the error amplifier takes tens of microseconds to move G, so `undershoot_mv` and `overshoot_mv` are not printed and both rows stay open with the raw figures above. The worst drop always follows the first edge from rest, where the current amplifier idles and P starts to rise late, and the rise while the load is still rising reaches 594 mV at ff_hot and 2.0 V, because the amplifier then drives P to VIN. As a second simulation, the bench on the schematic at tt, 1.8 V and 50 pF (`signoff sim signoff/ldo.toml step --corner tt --schematic --at cload=50p --at vdd=1.8`) gives 425 mV after the first edge and 408 mV after the first release, against 418 and 405 mV from the scratch deck with a plain capacitor that first showed the problem. The extracted cell dips 50 to 100 mV further than the schematic in the `make pexcompare` table above, because of its wiring capacitance.
+No train settles. After the first release VOUT stays more than 2 mV from its no-load value for the whole 12 us window at every corner, because only the nanoamperes of MS3 pull P down and the error amplifier takes tens of microseconds to move G, so `undershoot_mv` and `overshoot_mv` are not printed and both rows stay open with the raw figures above. The worst drop always follows the first edge from rest, where the current amplifier idles and P starts to rise late, and the rise while the load is still rising reaches 594 mV at ff_hot and 2.0 V, because the amplifier then drives P to VIN. These figures lie within 9 mV in every column of those that the trains after a power-up gave in the clean-clone run of commit c12403d. As a second simulation, the bench on the schematic at tt, 1.8 V and 50 pF after a power-up (`signoff sim signoff/ldo.toml step --corner tt --schematic --at cload=50p --at vdd=1.8`, commit c12403d) gave 425 mV after the first edge and 408 mV after the first release, against 418 and 405 mV from the scratch deck with a plain capacitor that first showed the problem. The extracted cell dips 50 to 100 mV further than the schematic in the `make pexcompare` table above, because of its wiring capacitance.
 
-The same circuit was run twice more while the benches were written, in the work tree and on a clean clone of commit eef8644, with Magic numbering the extracted nets differently each time, and in the work tree with the dc bench's earlier time-step setting. Against the table above, the mean of VOUT agreed within 0.7 mV, Iq within 0.06 uA, and the points without ripple within 0.1 mV. The ringing points moved more, because the phase of the limit cycle follows every small numerical difference: the worst-sample VOUT by up to 13 mV (sf_cold, 2.0 V, 0.1 mA), the raw worst drop and rise by up to 16 mV (ss_cold, 300 pF, 2.0 V, and sf_cold, 50 pF, 2.0 V), and the drop after a release by up to 27 mV (tt, 50 pF, 1.6 V).
+### Operating point against power-up
+
+Three comparisons hold the benches from the op against the power-up that the dc and step benches used before.
+
+- `tests/test_regulator.py` runs the dc bench and its former power-up form (`tests/cases/dc_powerup.sp`) on the schematic at one point of each corner and requires 0.5 mV in VOUT and 1% in Iq. On the work tree of 5994d56 it gave these figures:
+
+  | Corner | VIN | IL | From the op | After a power-up |
+  |---|---|---|---|---|
+  | tt | 1.8 V | 0 | 1.19985 V, 4.722 uA | 1.19988 V, 4.721 uA |
+  | ss_cold | 1.6 V | 0 | 1.19988 V, 4.564 uA | 1.19990 V, 4.563 uA |
+  | ff_hot | 2.0 V | 0 | 1.19984 V, 4.867 uA | 1.19985 V, 4.866 uA |
+  | sf_cold | 1.6 V | 0 | 1.19984 V, 4.633 uA | 1.19985 V, 4.632 uA |
+  | fs_hot | 1.6 V | 5 mA | 1.20084 V, 4.776 uA | 1.20126 V, 4.775 uA |
+
+  fs_hot at 1.6 V and 5 mA is the point where gmin stepping finds the second point at 0.852 V, and the op from source stepping lies 0.42 mV from the power-up there, inside the 0.5 mV limit with little to spare. The test runs on the schematic, with the process section of the kit's library, so its Iq differs from the extracted figures below.
+- All 180 dc runs of the rows were simulated on one extraction with both forms, the op form of commit 92196ce (no power-up fallback) and the power-up form of f4d324a, each with `signoff sim signoff/ldo.toml dc`. The mean of VOUT over the read window agreed within 0.49 mV at every run except tt, 2.0 V, 5 mA, sample 5, whose op was false and whose transient aborted, the case that led to the fallback. The worst-sample `vout_v` moved by up to 10.7 mV, because of the ripple of the limit cycle (see Known problems), and Iq at no load by at most 0.016 uA (0.4%). With the fallback of 5994d56, two extractions of the same layout gave 6 power-ups each in the 180 runs, no false or voided run, and means within 0.49 mV of the former power-up.
+- The step train from the op of 5994d56 against the train after a power-up of f4d324a, at tt and 50 pF on one extraction (`signoff sim signoff/ldo.toml step`, and `--corner tt --at cload=50p` for the former):
+
+  | VIN | Largest difference of an edge (`drop_r1_mv` to `rise_f6_mv`) | `drop_raw_mv`, `rise_raw_mv` | `rise_after_step_mv` | `drop_after_release_mv` |
+  |---|---|---|---|---|
+  | 1.6 V | 0.69 mV (`rise_f6_mv`, 355.5 and 354.8 mV) | 486.2 and 486.0 mV, 380.2 and 380.2 mV | 333.0 and 332.7 mV | 72.2 and 59.8 mV |
+  | 2.0 V | 2.73 mV (`rise_f2_mv`, 353.8 and 351.1 mV) | 468.6 and 468.9 mV, 424.7 and 424.7 mV | 535.2 and 535.8 mV | 39.7 and 39.3 mV |
+
+  Each pair is the power-up first and the op second. Every edge agrees within 5 mV. The drop below the no-load value after a release differs by 12.4 mV at 1.6 V, because it is read off the limit cycle, whose phase follows any small numerical difference. The same figure moved by up to 27 mV between two extractions of one layout in the runs of the former benches.
+
+## CI budget
+
+CI must end within 60 minutes on two cores, and the target is 40 minutes for what runs today and 50 minutes once every bench and fault of the specification is in. Sign-off runs its simulations on both cores, so a bench costs half the sum of its runs in wall time. Loading the kit's models takes about 3 s of every run.
+
+### Today
+
+The runs below were measured from the run folders of `.ci/run` on a clean clone of commit 5994d56 under `taskset -c 0,1` with an empty HOME (the start and end of each run's deck and log). The former figures are those of the clean-clone run of commit f4d324a that opened this work, when the dc and step benches started from a power-up.
+
+| Stage or bench | Runs | Mean run | Longest run | Sum of runs | Wall time | Former wall time |
+|---|---|---|---|---|---|---|
+| Python packages, layouts, sizing sweeps | | | | | 183 s | |
+| pytest, in two workers | 593 tests | | | | 199 s | 384 s in one worker |
+| Ring and dummy check, extraction | | | | | 8 s | |
+| drc, lvs and pex of 15 cells | | | | | 71 s | |
+| dc | 180 | 4.5 s | 30.5 s | 816 s | | |
+| step | 20 | 69.5 s | 101.1 s | 1,391 s | | |
+| start-up | 20 | 9.4 s | 25.6 s | 189 s | | |
+| spec check (the three benches) | | | | 2,396 s | 1,227 s | 2,154 s |
+| half_pass_fingers: copy, `make views extract`, 60 dc runs | 60 | 6.2 s | 9.1 s | 373 s | | |
+| open_ring: `make layouts`, `make rules` | | | | | | |
+| faults | | | | | 253 s | 1,000 s |
+
+The pytest row was measured on the work tree of the next commit, which runs the tests in two workers, under `taskset -c 0,1` (in the clean-clone run of 5994d56 other runs of this work loaded the machine while the tests ran). Together the stages come to about 1,940 s, or 32 minutes, against 3,493 s before. In that former run the dc runs took 12.8 s on average, 38 s at the longest and 2,303 s in all, and the step runs 96 s, 150 s and 1,922 s. The dc bench gained most, because a run from its op is a third of a power-up. The step bench gained less, 28% of its sum, because its runs spend their time on the ringing of the limit cycle after every edge, not on the power-up. In scratch runs on one core, the same train without its edges took 4.6 s at fs_hot, 50 pF and 1.6 V, and with them 48.8 s. The half_pass_fingers fault follows the dc bench.
+
+### Still to come
+
+The costs below were measured with scratch decks on the own extraction of this layout, one run on one core each, with the kit's models at tt. They stand for the benches of the loop probes, the line step, PSRR and noise, which are not built yet, and for the faults that need them.
+
+| Bench or fault | Runs | Cost of a run | Sum of runs | Wall time |
+|---|---|---|---|---|
+| vloop and iloop, op and two ac sweeps of 1 Hz to 10 GHz at 50 points a decade | 120 | 9.1 s | 1,092 s | 546 s |
+| the same at 20 points a decade | 120 | 7.1 s | 852 s | 426 s |
+| line, op and two 1 us VIN edges over 38 us at 5 mA | 20 | 7.1 s | 142 s | 71 s |
+| psrr, op and one ac sweep of 1 kHz to 10 MHz at 20 points a decade | 20 | 6.1 s | 122 s | 61 s |
+| noise, op and `.noise` of 100 Hz to 1 MHz at 20 points a decade | 5 | 7.8 s | 39 s | 20 s |
+| m5_single_unit, a copy, `make views extract` (55 s) and 20 step runs at today's mean | 20 | 69.5 s | 1,390 s | 750 s |
+| the same at 22 s a run | 20 | 22 s | 440 s | 275 s |
+| no_gate_floor, the same | 20 | 69.5 s or 22 s | 1,390 s or 440 s | 750 s or 275 s |
+| short_ra, a copy, `make views extract` (55 s) and 60 iloop runs at 9.1 s | 60 | 9.1 s | 546 s | 328 s |
+| the same at 7.1 s | 60 | 7.1 s | 426 s | 268 s |
+
+Note that ngspice's `.noise` does not run with KLU, which `[spice] options` sets for every bench, so the noise deck must select the sparse solver itself, and its run above did.
+
+With the trains of today's circuit the whole list would need about 2,530 s more, about 75 minutes in all, because the two step faults alone take 25 minutes. The step rows can only pass, and m5_single_unit and no_gate_floor can only be caught, once the load-step study gives a circuit whose trains settle. For such a train the cost is estimated at 22 s a run, the 4.6 s of a train without edges plus up to 2 us of busy solver after each of its 12 edges at the 0.7 s per microsecond of today's ringing trains. That brings the step bench today to 220 s of wall time. With the loop probes at 20 points a decade, the list then comes to:
+
+| Part | Wall time |
+|---|---|
+| Today's stages, with the step bench at 22 s a run | 1,465 s |
+| vloop and iloop | 426 s |
+| line, psrr and noise | 152 s |
+| m5_single_unit and no_gate_floor | 550 s |
+| short_ra | 268 s |
+| Total | 2,861 s, or 48 minutes |
+
+This fits the 50 minutes only under those two conditions. A faulted train that rings as today's do costs 475 s more for each step fault, which would take the list to about 64 minutes. A train that has missed one checked window can print no figure, so it could end there, but ending a transient in ngspice at a window chosen as it runs needs `stop` and `resume`, which has not been tried.
+
 
 ## Known problems
 
 These are the open results of the benches and checks above. The first and the fourth are listed cases in `tests/misses.md`.
 
 - The current loop holds a limit cycle at 3 to 5 MHz once a load flows, with G still. After a power-up the former dc bench read up to 15.7 mV peak to peak of ripple at sf_cold, and after a load edge the cycle grows so large that no step train settles. The mirrors switch fully on and off around the weak pull-down of MS3, which the small-signal model of the sizing cannot show. The current amplifier is redesigned in the load-step study.
-- The dc bench started from the op sees less of that limit cycle than a power-up excites. On the same extraction, 58 of the 180 dc runs showed more than 1 mV of ripple after a power-up and 7 from the op, and the worst-sample `vout_v` moved by up to 10.7 mV towards 1.2 V (sf_cold, 2.0 V, 0.1 mA), while the mean of VOUT agreed within 0.49 mV at every run. The ripple remains visible in the start-up bench (`ripple_mv`, up to 4.8 mV at sf_cold, 5 mA) and it keeps every step train from settling, so the step rows stay missed. Once a circuit regulates without a limit cycle, both forms read the same point.
+- The dc bench started from the op sees less of that limit cycle than a power-up excites. In the sweep of both forms on one extraction (the op form of 92196ce against the power-up of f4d324a, see Operating point against power-up), 58 of the 180 dc runs showed more than 1 mV of ripple after a power-up and 7 from the op, and the worst-sample `vout_v` moved by up to 10.7 mV towards 1.2 V (sf_cold, 2.0 V, 0.1 mA), while the mean of VOUT agreed within 0.49 mV at every run. The ripple remains visible in the start-up bench (`ripple_mv`, up to 4.8 mV at sf_cold, 5 mA) and it keeps every step train from settling, so the step rows stay missed. Once a circuit regulates without a limit cycle, both forms read the same point.
 - At tt, 1.6 V and 5 mA, mismatch sample 21 has a second stable dc point. The op from source stepping and the former power-up both end at VOUT = 1.1469 V. In scratch runs with ngspice's default compatibility mode instead of the one sign-off sets, gmin stepping and a node set on VOUT found 1.1588 V instead, and a transient of 400 us from that op held it within 0.003 mV. The benches read the lower point, which is the one a power-up reaches. The cause has not been traced yet, and it bears on the spread of VOUT under mismatch.
-- At fs_hot, 1.6 V and 5 mA on the schematic, the operating point found by gmin stepping without Newton's first iteration (`verdrop/regulator/quick.py`) is a second, self-consistent point at VOUT = 0.852 V. Plain Newton finds 1.2009 V. The benches' op from source stepping ends at 1.2006 V on the extraction, as does the start-up bench's power-up, and the op lies within 0.41 mV of the former power-up on the schematic. Whether a load step can reach the low point is not known while the trains do not settle.
+- At fs_hot, 1.6 V and 5 mA on the schematic, the operating point found by gmin stepping without Newton's first iteration (`verdrop/regulator/quick.py`) is a second, self-consistent point at VOUT = 0.852 V. Plain Newton finds 1.2009 V. The benches' op from source stepping ends at 1.2006 V on the extraction, as does the start-up bench's power-up, and the op lies 0.42 mV from the former power-up on the schematic. Whether a load step can reach the low point is not known while the trains do not settle.
 - The op of the full netlist is fragile, and a transient can land on a false point too, both because of the voltage term of the res_xhigh_po body (see Benches). The benches take the op from source stepping with a 1 POhm shunt on every node, and repeat a run with a node beyond 10 V or whose block feeds VIN. `verdrop/regulator/quick.py` rejects an op whose lead network carries current or whose FB lies outside the rails. The choice of op method rests on the 180 dc runs compared above, and a later circuit or sample can still find a method's weak spot, so a changed design must be checked against the start-up bench's end point.
 - Mirror 2 is `pfet_01v8`, which breaks the specification's rule of lvt devices on the signal path (`open:ldo:lvt_signal_path`).
 - The bias loop holds X 0.3% to 9.7% above VREF, worst at the hot corners and 2.0 V, from drain-voltage differences in its mirrors, so IA0 is 0.84 to 0.92 uA instead of 0.80 uA. These figures come from a scratch deck of the first compile that is not kept.
