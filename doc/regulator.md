@@ -67,7 +67,7 @@ All three benches instantiate `verdrop_ldo` with VSS on ground and VREF an ideal
 
 An op of the full netlist is fragile, for two reasons. The voltage term of the res_xhigh_po body gives the equations a false branch (see False points), and the circuit itself has more than one equilibrium at some points and mismatch samples (see Known problems). In a sweep of the 180 dc runs of the rows on the own extraction, Newton from the all-zero guess landed on the false branch in 7 runs (nodes at up to 1.7 kV) and ended in an ngspice error in 3 more, and dynamic gmin stepping landed on it in 4 and ended in an error in 3. The dc and step decks therefore skip both with `.options noopiter gminsteps=0`, so the op comes from ngspice's adaptive source stepping, which raises every source from zero in the way a slow power-up does. With `rshunt`, every node gets a 10 TOhm path to ground, so that no node floats at zero sources, where an iterate once overflowed the resistor's body expression. The 7,500 nodes of the extraction then draw about 1.5 nA in all, against an Iq of 4 to 6 uA.
 
-Source stepping still ended on a false or an unstable point in 2 of the 180 dc runs on one extraction (tt, 2.0 V, 5 mA, sample 1, and ss_cold, 2.0 V, 5 mA, where VOUT started at 0.728 V and climbed), and in 1 of 180 with a 1 POhm shunt, which aborted the transient. ngspice takes the op again for every transient, from the state the last analysis left, and which point it finds changes with the shunt, the tolerances and the order of the extracted netlist, so no setting was found that is right everywhere. The dc bench therefore repeats a run whose op is false, or whose mean still drifts by more than 1 mV, as a power-up from a 1 us VIN ramp (`alterparam powerup=1` and `reset`), read over the same two spans up to 200 us. It prints `op_false_point` and `op_drift_mv` for the op it gave up on, and `powerup` = 1. A wrong op can therefore only fail a row or cost a power-up: the dc bench prints the point that it settles on, and the stand-in `tests/cases/dc_two_points.spice`, which holds a stable point at 0.852 V beside the one at 1.2 V, shows that an op on the low point prints `vout_v` = 0.852 V, which fails the vout row. The step bench has no such fallback, and its op held at every one of its 20 runs on both extractions that were swept. A transient from an op on the false branch can abort before anything is scanned, which voids the run. That was seen once, with the 1 POhm shunt, and not with the 10 TOhm one.
+Source stepping still ended on a false or an unstable point in 2 of the 180 dc runs on one extraction (tt, 2.0 V, 5 mA, sample 1, and ss_cold, 2.0 V, 5 mA, where VOUT started at 0.728 V and climbed), and in 1 of 180 with a 1 POhm shunt, which aborted the transient. ngspice takes the op again for every transient, from the state the last analysis left, and which point it finds changes with the shunt, the tolerances and the order of the extracted netlist, so no setting was found that is right everywhere. The dc bench therefore repeats a run whose op is false, or whose mean still drifts by more than 1 mV, as a power-up from a 1 us VIN ramp (`alterparam powerup=1` and `reset`), read over the same two spans up to 200 us. It prints `op_false_point` and `op_drift_mv` for the op it gave up on, and `powerup` = 1. A false or drifting op can therefore only fail a row or cost a power-up. A stable second point is read as it is: the stand-in `tests/cases/dc_two_points.spice`, which holds a stable point at 0.852 V beside the one at 1.2 V, shows that an op on the low point prints `vout_v` = 0.852 V, which fails the vout row. A stable second point inside the window could pass a row that the power-up's point fails, and only a comparison with the power-up shows that none does, so the op has been held against the power-up at every run of the rows (see Operating point against power-up). The step bench has no such fallback, and its op held at every one of its 20 runs on both extractions that were swept. A transient from an op on the false branch can abort before anything is scanned, which voids the run. That was seen at one mismatch sample (tt, 2.0 V, 5 mA, sample 5) on two extractions with the 1 POhm shunt, and in no run with the 10 TOhm one, but nothing in the deck can prevent it.
 
 ### dc
 
@@ -116,7 +116,7 @@ The dip after an edge bottoms out about 35 ns after the edge starts. The deck ru
 
 ### False points
 
-The res_xhigh_po body model of the kit loses resistance above some 90 V across a segment and turns negative beyond. A transient step can land on that branch, with nodes inside a ladder at hundreds of volts, and stay there, because it satisfies the circuit's equations. Such a state was seen four times while the first benches were written: at sf_cold with a 200 ns ceiling on the schematic (node B at 2.5 V, VOUT 0.878 V), at tt with a 100 ns ceiling on the schematic (Z at -55 kV, VOUT 1.785 V), and in two mismatch samples at tt, 2.0 V and 5 mA with the 1 us ceiling on the extracted cell (VOUT 1.906 V, and VOUT 0.621 V with ladder nodes at -1,146 V). In two of them the block fed current back into VIN, and in the other two it drew its normal current, so the ports alone cannot tell such a state from a true low point. Every bench therefore writes every node voltage at the read time (the end of the run in the step and start-up benches) to a raw file, and `verdrop/regulator/rails.py` returns the largest magnitude, because the nets of the own extraction have no fixed names. A run with a node beyond 10 V, or whose VIN supplies less than the load, is judged false and repeated with a ceiling of 100 ns and then 10 ns, and no judged figure is printed after the third false run. An op on the false branch gives the same false run each time, so it too prints nothing. A false state that never leaves the rails by 10 V would go unseen, but none of those seen came near that bound.
+The res_xhigh_po body model of the kit loses resistance above some 90 V across a segment and turns negative beyond. A transient step can land on that branch, with nodes inside a ladder at hundreds of volts, and stay there, because it satisfies the circuit's equations. Such a state was seen four times while the first benches were written: at sf_cold with a 200 ns ceiling on the schematic (node B at 2.5 V, VOUT 0.878 V), at tt with a 100 ns ceiling on the schematic (Z at -55 kV, VOUT 1.785 V), and in two mismatch samples at tt, 2.0 V and 5 mA with the 1 us ceiling on the extracted cell (VOUT 1.906 V, and VOUT 0.621 V with ladder nodes at -1,146 V). In two of them the block fed current back into VIN, and in the other two it drew its normal current, so the ports alone cannot tell such a state from a true low point. Every bench therefore writes every node voltage at the read time (the end of the run in the step and start-up benches) to a raw file, and `verdrop/regulator/rails.py` returns the largest magnitude, because the nets of the own extraction have no fixed names. A run with a node beyond 10 V, or whose VIN supplies less than the load, is judged false and repeated with a ceiling of 100 ns and then 10 ns, and no judged figure is printed after the third false run. In the dc bench a false op falls back to a power-up (see Operating point), and in the step bench it is repeated like any false run. A false state that never leaves the rails by 10 V would go unseen, but none of those seen came near that bound.
 
 ### Tests of the decks
 
@@ -281,8 +281,7 @@ With the trains of today's circuit the whole list would need about 2,530 s more,
 | short_ra | 268 s |
 | Total | 2,861 s, or 48 minutes |
 
-This fits the 50 minutes only under those two conditions. A faulted train that rings as today's do costs 475 s more for each step fault, which would take the list to about 64 minutes. A train that has missed one checked window can print no figure, so it could end there, but ending a transient in ngspice at a window chosen as it runs needs `stop` and `resume`, which has not been tried.
-
+This fits the 50 minutes only under those two conditions. A faulted train that rings as today's do costs 475 s more for each step fault, which would take the list to about 64 minutes. A train that has missed one checked window can print no figure, so it could end there, but ending a transient in ngspice at a window chosen as it runs needs `stop` and `resume`, and in the one scratch deck that tried them the resumed transient did not run on.
 
 ## Known problems
 
