@@ -56,7 +56,7 @@ def run_point(name, folder, bench, corner, points, cpu):
     """One signoff sim run of a bench at one corner and point; returns every printed figure."""
     tag = "_".join([bench, corner] + [f"{key}{value}" for key, value in points])
     path = config(name, folder, bench, tag)
-    command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--schematic", "--corner", corner]
+    command = ["signoff", "sim", str(path.relative_to(ROOT)), bench, "--schematic", "--samples", "0", "--corner", corner]
     for key, value in points:
         command += ["--at", f"{key}={value}"]
     if cpu is not None:
