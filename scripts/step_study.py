@@ -73,6 +73,32 @@ def run_point(name, folder, bench, corner, points, cpu):
     return figures
 
 
+def compare_model(name, corner, point, figures, where):
+    """The turn-on model's first undershoot and overshoot beside the bench's, with their ratio."""
+    from verdrop.sizing import stepmodel
+    from verdrop.spice import SimulationError, corners
+
+    cload = float(point["cload"].replace("p", "e-12"))
+    vdd = float(point.get("vdd", corners()[corner]["vdd"]))
+    work = STUDY / "model" / f"{name}.{corner}.{point['cload']}.{vdd}"
+    try:
+        result = stepmodel.predict(STUDY / name / "verdrop_ldo_core.spice", corners()[corner], vdd, cload, work)
+    except (stepmodel.ModelError, SimulationError) as error:
+        print(f"{where}: model error {error}", flush=True)
+        return True
+    for label, bench in (("undershoot_mv", "drop_r1_mv"), ("overshoot_mv", "rise_f1_mv")):
+        if label not in result:
+            print(f"{where}: model {label} not modelled ({result.get('overshoot_reason')})", flush=True)
+            continue
+        if bench not in figures:
+            print(f"{where}: bench printed no {bench}", flush=True)
+            return True
+        ratio = result[label] / figures[bench]
+        print(f"{where}: model {label} {result[label]:.1f}, bench {bench} {figures[bench]:.1f}, "
+              f"ratio {ratio:.2f}", flush=True)
+    return False
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run study benches on candidate placement descriptions.")
     parser.add_argument("candidates", nargs="+")
@@ -81,6 +107,8 @@ def main(argv=None):
     parser.add_argument("--at", action="append", default=[], help="KEY=V1,V2")
     parser.add_argument("--show", default="", help="comma-separated figures to print, all if empty")
     parser.add_argument("--cpus", default="", help="comma-separated cpus to pin runs to")
+    parser.add_argument("--model", action="store_true",
+                        help="with the step bench, print the turn-on model's first undershoot and overshoot beside the bench's")
     args = parser.parse_args(argv)
 
     grid = [[]]
@@ -114,6 +142,8 @@ def main(argv=None):
             listed = {key: figures[key] for key in show if key in figures} if show else figures
             text = ", ".join(f"{key}={value:.4g}" for key, value in listed.items())
             print(f"{where}: {text}", flush=True)
+            if args.model and args.bench == "step":
+                failed |= compare_model(name, corner, dict(point), figures, where)
     return 1 if failed else 0
 
 
