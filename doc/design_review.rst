@@ -3,7 +3,9 @@ Design review
 
 These tables hold the findings of the review of the regulator plan (Design
 review of the regulator plan), the three cases of a second review of the plan
-and the three findings of the review of the gate floor.
+the three findings of the review of the gate floor, the five findings of the
+review of the load-step study and the findings of the review of the circuit
+that the study chose.
 Each row gives the finding, its severity, the failing case with its numbers,
 the fix taken in the plan or the reason for none, and the test or run that
 covers it. Before you change the plan, look up the rows it touches here and
@@ -350,10 +352,191 @@ floor, its bench and the step train are not built in this project yet.
        needs a step row that passes on the clean design. Stays under
        ``ldo:spec:undershoot`` and ``open:ldo:fault/no_gate_floor``.
 
+Review of the load-step study
+-----------------------------
+
+The findings L1 to L5 came from a review of the plan's section on the load
+step of the first circuit, made with short decks on the kit's models and on
+the first circuit's netlist. The load-step study (``doc/step_study.md``)
+measured four circuits against them on the schematic, with the study runner
+at commit 0918ac7.
+
+.. list-table:: Findings of the review of the load-step study
+   :header-rows: 1
+   :widths: 5 15 8 28 24 20
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - The first circuit's mirror 2 is ``pfet_01v8``, against the lvt signal
+       path, and its Iq hides the leakage that lvt brings.
+     - blocker
+     - With M4 and M5 in ``pfet_01v8_lvt`` and nothing else changed, fs,
+       125 C, 1.6 V and IL = 0 settle at VOUT = 1.570 V with 84 to 86 uA of
+       Iq. An idle lvt M5 leaks about 46 nA per um at L = 1 um.
+     - Every device from VOUT back to P is lvt, and M5's leakage is absorbed
+       by a rest sink at P and counted in Iq. A kit sweep at fs and 125 C
+       (VSD 0.8 V) gave 46, 10.8 and 4.7 nA per um at L = 1, 2 and 4 um, so
+       c1h and c2 use 1/4 um M5 fingers with a 2-finger rest sink, and c1 and c3
+       1/2 um fingers with a 6-finger one.
+     - Study runs, dc at IL = 0, five corners, 1.6 and 2.0 V: every eligible
+       candidate holds VOUT at 1.198 to 1.201 V, with Iq of 5.93 to
+       10.97 uA for the chosen c1h (8.67 uA at fs_hot and 1.6 V). Not built
+       yet: the compiled lvt circuit, so ``open:ldo:lvt_signal_path``
+       stays.
+   * - L2
+     - M5 driving VOUT directly either cannot supply the edge or hides
+       half_pass_fingers.
+     - blocker
+     - Sized for 5 mA at sf, -40 C and 0.4 V, M5 leaks 9 to 61 uA into VOUT
+       at fs and 125 C and supplies the 1.2 mA that a halved array lacks.
+     - The candidate was dropped. Only the native array sources current into
+       VOUT at DC.
+     - half_pass_fingers on each candidate (dc, fs_hot, 1.6 V, 5 mA): VOUT
+       1.124 V (c0), 1.123 V (c1h and c2) and 1.04 V (c3), each outside
+       the window.
+   * - L3
+     - A coupling capacitor from VOUT into node A has the wrong sign.
+     - major
+     - tt, 27 C, 1.8 V, 50 pF, 0.5 pF into A: 526 mV under and 599 mV over;
+       into B, 392 and 384 mV.
+     - Coupling only into B or into the gate of MS1 and MS2, as an addition.
+     - None of the four candidates carries a coupling capacitor, so the
+       finding was not measured again. It stays open for the next form of
+       c1h.
+   * - L4
+     - A pull-down or boost driven from the sensor can carry the current loop
+       past RA, so a shorted RA is no longer caught.
+     - major
+     - After a release P must fall 0.46 to 0.61 V on 0.45 pF in about
+       10 ns, which needs a gain of 8 or more over the sensor.
+     - Every path that closes the current loop at rest passes through mirror
+       1 and RA, and a pull-down from the sensor has a threshold of its own.
+     - short_ra on each candidate (iloop, tt, 1.6 V, four points): c0, c1h
+       and c3 print no crossing, so the fault is caught. c2's pull-up boost
+       sits at its threshold once RA is shorted and closes the loop by
+       itself (17 to 112 degrees printed), so c2 was not chosen.
+   * - L5
+     - More idle current in the pass array buys little gate swing.
+     - minor
+     - Raising the rest current from 2 to 12 uA lowers the swing at tt from
+       0.458 to 0.393 V, about 14%.
+     - Kept only as an addition. No candidate raises the pass array's idle
+       current.
+     - The turn-on model's operating points of c1h give P at 0.943 V at
+       rest and 1.401 V at 5 mA at tt (0.458 V), and 0.840 to 1.440 V at
+       fs_hot (0.600 V), in line with the review's 0.458 and 0.607 V.
+
+Review of candidate c3
+----------------------
+
+Candidate c3 of the load-step study was the first choice, and one reviewer
+who had no part in the study was given the specification, the compiled
+netlist and a description of the circuit, and asked to break it. The
+description gave c1h's values for IA0, RA, RB, M5 and the rest sink, which c3
+does not have. The reviewer read the netlist, noted the differences and ran
+every case on the netlist as compiled, so its figures stand. Its findings
+moved the choice to c1h.
+
+.. list-table:: Findings of the review of candidate c3
+   :header-rows: 1
+   :widths: 5 15 8 28 24 20
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - Every edge of the train misses the 120 mV limit, and the train never
+       settles.
+     - blocker
+     - Step at 1.6 V, 50 pF: drop_r1 270.9 mV and rise_f1 128.9 mV at tt,
+       drop_r1 225.7 mV at ss_cold, drop_r1 364.4 mV and rise_raw 204 mV
+       at fs_hot.
+     - More current or gain at P in the first nanoseconds of the edge.
+     - Study runs, step table of the load-step study. Stays under
+       ``ldo:spec:undershoot``.
+   * - N2
+     - P collapses after a release, far below its rest level, and the floor
+       only catches it near 0.3 V.
+     - blocker
+     - tt and fs_hot, 1.6 V, 50 pF: P falls from about 1.4 V to 0.32 and
+       0.28 V (0.94 and 0.84 V at rest). The re-step 300 ns later takes
+       VOUT to 0.493 V at tt (drop_r4 732.8 mV, drop_r5 770 mV).
+     - A floor reference near the rest level of P, and a pull-down that
+       lets go before the floor.
+     - Reviewer's copy of the step deck with P printed. The same holds for
+       c1h (H rows below).
+   * - N3
+     - The current loop is nearly or fully unstable at 5 mA on the corners'
+       own supplies.
+     - blocker
+     - iloop at tt (1.8 V), 5 mA, 50 pF: 3.8 degrees; IL 0, 300 pF: 43.4
+       degrees and conditional. No crossing at 5 mA at ss_cold and
+       fs_hot. The study's own runs at 1.6 V had given 95.0 degrees at tt,
+       and a rerun at 2.0 V gave -7.2 degrees at 5 mA and 50 pF.
+     - Set the lead network and the mirror gain for both ends of the load.
+     - Study runs at each corner's supply, current-loop table of the
+       load-step study. c3 was not chosen.
+   * - N4
+     - The voltage loop has 89 to 92 degrees and no conditional crossing,
+       but crosses at only 2 to 13 kHz.
+     - minor
+     - vloop at ss_cold, 5 mA: 2,115 Hz.
+     - None for stability; it sets the start-up time (N5).
+     - Study runs of vloop.
+   * - N5
+     - The power-up takes far longer than the 5 us stretch bar, because G
+       slews slowly from 0 V.
+     - major
+     - dc bench power-up at ss_cold, 1.6 V, 5 mA: VOUT within 5% only after
+       66 us, 1.1816 V at 100 us, 1.1996 V at 400 us.
+     - More current into C_G at power-up, or a preset of G.
+     - The first circuit misses the startup stretch row in the same way
+       (51.0 to 66.6 us), under ``open:ldo:stretch/startup``.
+   * - N6
+     - The dc bench prints no vout figure at ss_cold, 1.6 V and 5 mA.
+     - major
+     - The op from zero lands at VOUT near 0 V, and the power-up's mean
+       still drifts 1.206 mV, over the 1 mV rule. The study's dc grid found
+       two more such points at ss_cold (1.8 and 2.0 V, 0.1 mA), and VOUT
+       from 1.184 to 1.213 V at the others.
+     - None in c3. A build of c3 would miss the vout row that is met today.
+     - Study dc grid, 60 points. c3 was not chosen; c1h keeps all 60.
+   * - N7
+     - Headroom is tight at ss_cold, 1.6 V and 5 mA.
+     - major
+     - P at 1.482 V, 0.118 V below VIN, so M5 is near triode.
+     - More pass fingers or a wider M5.
+     - The pass array is sized for least area at exactly this point, so
+       this is the margin that half_pass_fingers needs. No change.
+   * - N8
+     - Iq passes with margin, and the rest sink holds M5's leakage at
+       125 C.
+     - pass
+     - Iq 5.0 to 6.7 uA at IL = 0 at every corner, 1.6 and 2.0 V, VOUT 1.199
+       to 1.201 V, P at rest 0.84 V at fs_hot.
+     - None.
+     - Study dc runs.
+   * - N9
+     - No second equilibrium was found from another initial guess.
+     - pass
+     - ``.nodeset`` of VOUT 0.85 V and P 1.1 V, or VOUT 0.3 V, P 0.3 V and G
+       1.2 V, at fs_hot and ss_cold, 1.6 V, IL = 0: every op gave 1.2006 or
+       1.1999 V, unchanged after 40 us.
+     - None.
+     - Reviewer's op decks.
+
 Status
 ------
 
-The cases in all three tables were taken from reading the plan and from the
-reviewers' own decks. No simulation of the regulator was run for them,
-because the regulator does not exist yet. Each later step that builds a part
+The cases in the first three tables were taken from reading the plan and from
+the reviewers' own decks, before the regulator existed. The last two tables
+were run on the candidates' schematic netlists. Each later step that builds a part
 named in the last column fills in its test name in the matching row.

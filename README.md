@@ -20,6 +20,8 @@ The regulator is compiled from one placement description, `designs/ldo/ldo.toml`
 
 The regulator is judged by three ngspice benches on its extracted netlist at the five corners of the specification. `benches/dc.sp` starts from the operating point with the load of the row, waits 5 us and reads VOUT and Iq over the next 40 us, and repeats a run whose op is false or still drifting as a power-up, `benches/step.sp` starts from the operating point and drives a train of 0 to 5 mA load edges with re-steps at 100 ns to 5 us after a release, and prints the worst undershoot and overshoot once every checked window has settled, and `benches/startup.sp` ramps VIN from 0 V in 1 us into a resistive load and prints the time until VOUT stays within 1.2 V +-5%. The extracted netlist is the project's own (`make extract`, `scripts/extract.tcl`): Magic's capacitance everywhere and wire resistance on VIN and VOUT only, which sign-off accepts in place of its own and which simulates about three times faster. The benches, their reading rules and their figures are in `doc/regulator.md`.
 
+The next current amplifier is chosen in the load-step study (`doc/step_study.md`). Its candidates are placement descriptions in `designs/ldo/study/`, and `scripts/step_study.py` compiles a candidate and runs the step and dc benches or the quick loop probes `benches/iloop.sp` and `benches/vloop.sp` on its schematic, one `signoff sim` per corner and point, for example `.venv/bin/python scripts/step_study.py designs/ldo/study/c1h_variant.toml --bench step --corner tt --at vdd=1.6 --at cload=50p --model`. With `--model` it prints the turn-on model's first undershoot and overshoot (`verdrop/sizing/stepmodel.py`) beside the bench's. The loop probes are not in sign-off yet.
+
 The regulator is sized by `verdrop/sizing/`: the Type III equations of the thesis with sympy, a small-signal model of the folded current amplifier solved by lcapy, and device sweeps of the kit's models at every corner. Each expression is checked against ngspice on a controlled-source netlist, and the first proposal is written to `designs/ldo/sizing.toml` for the compiler. `doc/sizing.md` gives the proposal, its reasons and its figures.
 
 ## Getting started

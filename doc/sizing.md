@@ -96,6 +96,6 @@ The quasi-static integration of the 0 to 5 mA step (`verdrop/sizing/largesignal.
 
 - The gate floor, its rest current and dead band, and the edge that starts from it.
 - The overshoot after a release and the recovery at IL = 0 and 300 pF. MS3 at 1/100 of the sensor current pulls P down weakly, so the release is the next case to model.
-- The turn-on delay of the mirrors from rest, which the undershoot figures take as 5 ns.
+- The turn-on delay of the mirrors from rest, which the undershoot figures above take as 5 ns. The load-step study's turn-on model (`verdrop/sizing/stepmodel.py`) estimates it from a candidate's own operating point, and the load-step study gives its ratios to the step bench.
 - Mismatch, and the capacitor corners of C_G and Cz.
 - The area of the 15 pF of cap_mim_m3_1 in C_G and Cz, which the plan places over the circuit.
