@@ -533,6 +533,147 @@ moved the choice to c1h.
      - None.
      - Reviewer's op decks.
 
+Review of the chosen step circuit
+---------------------------------
+
+After the review of c3, the study chose c1h, and a second reviewer who had no
+part in the study was given the specification, the netlist and a description
+of c1h, and asked to break it. It ran every case asked for except the one
+with RA shorted (which the study ran, see L4), and no mismatch sample, no
+step at 2.0 V or 300 pF, and no start-up at 300 pF except at tt.
+
+.. list-table:: Findings of the review of the chosen step circuit
+   :header-rows: 1
+   :widths: 5 15 8 28 24 20
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - The train misses both step limits, and at fs_hot it never settles.
+     - blocker
+     - Step at tt, 1.6 V, 50 pF: undershoot 700.4 mV and overshoot 132.2 mV
+       (drop_r1 386.6, drop_r4 653.1, drop_r5 700.4 mV). fs_hot: drop_raw 608
+       mV, rise_raw 159.5 mV, not settled.
+     - Mend H4, H5 and H2 first.
+     - Study runs. Stays under ``ldo:spec:undershoot`` and
+       ``ldo:spec:overshoot``.
+   * - H2
+     - The current loop has little or negative margin at 5 mA at the hot
+       corners and at IL = 0 and 300 pF everywhere.
+     - blocker
+     - iloop on each corner's supply: ff_hot, 5 mA, -31.9 degrees (50 pF) and
+       -57.5 (300 pF); fs_hot, 5 mA, 7.8 and -27.5; IL = 0 and 300 pF, 27.2
+       (tt) to 39.9 (fs_hot), conditional at every corner.
+     - Set RZ, CZ and the mirror gain again once MPD is out of the rest loop
+       (H4).
+     - Study runs of iloop at the five corners. Stays under
+       ``ldo:spec:iloop_pm``.
+   * - H3
+     - The voltage loop is sound everywhere.
+     - pass
+     - vloop at the five corners, IL 0 and 5 mA, 50 and 300 pF: 87.2 to 89.9
+       degrees, no conditional crossing, gain margin at least 16.9 dB.
+     - None.
+     - Reviewer's vloop runs.
+   * - H4
+     - At the hot corners the pull-down comparator is on at rest, so MPD, not
+       the rest sink, absorbs what M5 supplies.
+     - major
+     - op at IL = 0: D at 485 mV at ff_hot and 2.0 V with 1.08 uA a finger in
+       MPD, 429 mV at ff_hot and 1.6 V, 466 and 516 mV at fs_hot. M5 carries
+       0.7 to 2.2 uA against the rest sink's 90 nA. The sink's margin over MSP
+       is about 1.2 at tt and 2.0 V and about 4 at the cold corners.
+     - A weaker MSP (longer L) or more PDT fingers, so that the sink wins by 3
+       or more at ff_hot. The turn-on model's release case assumes a threshold
+       and misreads this (ratios 0.11 and 0.15 at fs_hot in the load-step
+       study).
+     - Reviewer's op decks. Open for the next form of c1h.
+   * - H5
+     - After a release MPD drives P far below the floor, and the clamp cannot
+       hold it.
+     - blocker
+     - fs_hot, 1.6 V, 50 pF, step deck at a 10 ns ceiling: D peaks at 1.27 V
+       and P falls to 0.138 V (FL at 1.106 V). P is 0.197 V at the 300 ns re-
+       step, which dips 680 mV, and 0.198 V at the 1 us one, which dips 733
+       mV, against 392 mV from rest.
+     - Degenerate or shrink MPD, and make the clamp stronger than MPD or raise
+       FL.
+     - Reviewer's step copy. Open for the next form of c1h.
+   * - H6
+     - With the step bench's 1 us ceiling on the time step, the re-step dips
+       of c1h are under-reported.
+     - major
+     - fs_hot, 1.6 V, 50 pF: drop_r5 379.1 mV with the bench against 733 mV
+       with a 10 ns ceiling, drop_r4 593.7 against 680 mV.
+     - None in the bench yet. A run of the same deck with a 10 ns ceiling at
+       tt and fs_hot, 1.6 V, 50 pF gave the first edge within 2.1 mV of the bench for c0, c1h and c3, and the first circuit's worst drop and rise within 1.2 mV, but re-step dips 0.6 to 354 mV apart for c1h and c3. The bench's
+       ceiling rule was set on the first circuit and must be set again before
+       a candidate's re-steps are judged.
+     - Runs of the step deck at both ceilings (load-step study, section
+       Figures). The re-step figures of the load-step study are those of the 1
+       us bench unless the study says otherwise.
+   * - H7
+     - A second dc point exists at the cold corners at 5 mA, with P at VIN, G
+       high and VOUT above the window.
+     - major
+     - op from five of six initial guesses at ss_cold, 1.6 V, 5 mA: VOUT 1.293
+       V, P 1.597 V, G 1.406 V. sf_cold, 1.6 V, 5 mA, op with no initial
+       guess: 1.390 V. A transient started with P at 1.6 V began at 1.1998 V,
+       so the point was not shown to hold in time. The dc bench needed its
+       power-up at 8 of 12 ss_cold points.
+     - Find what holds G high while FB is above VREF, and clamp G.
+     - Reviewer's op decks and the study's dc grid, where every one of the 60
+       points ended within 1.199 to 1.201 V. Open for the next form of c1h.
+   * - H8
+     - The initial op of a deck that does not use the bench's options lands on
+       points that are not solutions.
+     - minor
+     - Default op at tt, 1.6 V, 5 mA: VOUT 1.399 V with 3.51 mA from VIN
+       against a 5 mA load. Copies of the step deck whose op came out at VOUT
+       0.879 V, A -0.92 V and B 2.70 V stayed there for 115 us. The bench deck
+       itself started at 1.1998 V.
+     - Keep the benches' op options, and hold the false-point test (VIN
+       feeding current back, or a node beyond 10 V) against such a point.
+     - Not checked yet whether the step bench's false-point test flags this
+       point.
+   * - H9
+     - The start-up takes 54 to 66 us against the 5 us stretch bar.
+     - major
+     - ss_cold, 0 mA, 50 pF: 65.8 us. fs_hot, 5 mA, 50 pF: 57.1 us. tt, 1.8 V,
+       0 mA, 300 pF: 53.9 us. VOUT is 0.94 to 0.96 V at 40 us.
+     - A start-up boost or a preset of G and P.
+     - As on the first circuit, under ``open:ldo:stretch/startup``.
+   * - H10
+     - Headroom at 1.6 V, -40 C and 5 mA is thin but positive.
+     - pass
+     - ss_cold: P 1.482 V, B 1.010 V, A 0.544 V, M5 at VDS 118 mV against
+       VDSAT 41 mV.
+     - None.
+     - Reviewer's op decks.
+   * - H11
+     - Iq meets the 20 uA bar but misses the 10 uA stretch bar at ff_hot and
+       2.0 V, because M5 conducts through MPD (H4).
+     - pass
+     - op at IL = 0: 11.10 uA at ff_hot, 2.0 V; 9.44 uA at ff_hot, 1.6 V; 9.75
+       uA at fs_hot, 2.0 V.
+     - Follows from H4.
+     - Study dc runs (10.97 uA at ff_hot, 2.0 V).
+   * - H12
+     - The netlist has a dummy of MSP with drain and source on D, and the
+       candidate file keeps stale comments about MS3.
+     - minor
+     - ``Xmsp_DUM2 D ISENSE D ISENSE`` adds a junction and a device on D. The
+       nclamp comment compares the clamp with the 5 nA of MS3, which c1h
+       removed. The dummies of several long-finger groups are drawn at L = 1
+       um.
+     - Tie the MSP dummy to ISENSE, and mend the comments when c1h becomes the
+       placement description.
+     - Netlist read by the reviewer.
+
 Status
 ------
 

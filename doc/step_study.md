@@ -34,7 +34,7 @@ Step figures in mV, first edge and first release, then the worst of the train. N
 | drop_r1 / rise_f1, tt, 300 pF | 306 / 324 | 283 / 113 | 262 / 219 | 172 / 92 |
 | drop_r1 / rise_f1, fs_hot, 50 pF | 487 / 393 | 394 / 160 | 490 / 301 | 364 / 186 |
 | drop_r1 / rise_f1, fs_hot, 300 pF | 311 / 377 | 257 / 149 | 373 / 266 | 211 / 128 |
-| drop_raw / rise_raw, worst corner, 50 pF | 487 / 393 (fs_hot) | 817 / 187 (ss_cold) | 490 / 301 (fs_hot) | 780 / 204 (fs_hot) |
+| drop_raw / rise_raw, worst corner, 50 pF | 487 / 393 (fs_hot) | 817 / 187 (ss_cold; 733 mV at fs_hot with a 10 ns ceiling) | 490 / 301 (fs_hot) | 780 / 204 (fs_hot) |
 | Train settled | nowhere | tt, 50 pF only | nowhere | nowhere |
 | Iq at IL = 0, five corners, 1.6 and 2.0 V | 3.97 to 5.70 uA | 5.93 to 10.97 uA | 4.81 to 7.05 uA | 5.05 to 6.72 uA |
 | drop_r1 / rise_f1, tt, 2.0 V, 50 pF | 415 / 410 | 859 / 455 | 387 / 235 | 266 / 124 |
@@ -59,6 +59,16 @@ The two step faults can only be caught once the clean design meets the step rows
 | c2 | 21.0 / 28.4 | 29.3 / 12.5 | 16.7 / 85.1 | 29.6 / 8.4 | 29.1 / 95.7 |
 | c3 | 43.4 / 3.8 | 58.1 / none | 37.2 / -16.0 | 58.1 / 50.1 | 39.2 / none |
 
+The step bench caps the time step at 1 us, a rule set on the first circuit. The review of c1h found that it under-reports c1h's re-step dips, so the same deck was run with a 10 ns ceiling at 1.6 V and 50 pF (drop_r1, drop_r4 and drop_r5 in mV, bench / 10 ns):
+
+| Candidate | tt | fs_hot |
+|---|---|---|
+| c0, worst drop | 436.5 / 437.0 | 487.2 / 488.4 |
+| c1h | 386.6 / 386.0, 653.1 / 634.9, 700.4 / 663.6 | 394.1 / 392.3, 593.7 / 680.1, 379.1 / 732.7 |
+| c3 | 270.9 / 273.0, 732.8 / 730.8, 770.0 / 742.2 | 364.4 / 363.6, 726.6 / 727.3, 779.8 / 780.4 |
+
+The first edges agree within 2.1 mV, but a re-step of c1h at fs_hot is 354 mV deeper at the finer ceiling, so the worst of c1h's train there is 733 mV, not 608 mV. The other re-step figures of this study are the bench's.
+
 "none" means no 0 dB crossing, so no figure and a missed row. At tt and 1.6 V instead of 1.8 V, c3 has 49.7 and 95.0 degrees, so its loop at 5 mA degrades quickly with VIN. The first four study runs of c1h and c3 were made at 1.6 V, which hid this, and the review of c3 found it. The c2 and c3 figures of Iq, faults and the 1.6 V step at the worst corners were run by the helpers with the same runner on the committed files.
 
 ## Choice
@@ -71,6 +81,7 @@ c1h is not built yet, because four things stand between it and a signed-off bloc
 
 - The re-steps. After a release MPD pulls P far below its no-load level, because the floor clamp only acts near FL less a standard threshold and MPD overpowers it. P was 0.24 V against 0.94 V at rest 300 ns after a release at tt, 1.6 V and 50 pF (a copy of the step deck with P printed), and that re-step dips 653 mV. The floor must hold P within the dead band that the turn-on current can cross, and MPD must let go before P reaches it.
 - The current loop at IL = 0 and 300 pF has 27 to 40 degrees at every corner, and at 5 mA it is unstable at ff_hot and fs_hot. At 2.0 V its step train rings: the first edge dips 846 to 859 mV and the first release rises 455 to 692 mV at tt and ff_hot. The lead network and the mirror gain must be set again for both ends of the load, and c3's load-following sink is one way to separate them. Added to c1h with 2, 4 and 12 fingers a side it raised the margins at IL = 0 (8 of 10 points at 12 fingers) but took the crossing away at 5 mA at 2 to 8 of the 10 points.
+- At the hot corners the pull-down comparator is on at rest (D at 429 to 516 mV at IL = 0), so MPD, not the rest sink, takes what M5 supplies, and it sits inside the small-signal loop at rest. The cold corners have a second dc point at 5 mA with P at VIN and VOUT at 1.29 to 1.39 V, which the dc bench's power-up avoided at every point of the grid.
 - The first dip is 387 mV at tt, 1.6 V and 50 pF, three times the limit. The turn-on model puts the delay of the current amplifier at 24 ns, and in a single-edge run P was still below its rest level 40 ns after the edge began, because the pass array's gate capacitance first pulls it down.
 - Its area is 19,093 um2 in the present placement, against the 12,000 um2 bar, because mirror 2 in 1/4 um fingers and the 34 IA0 fingers widen two rows to 191 and 156 um. The compensation MIMs (C_G and C_Z, about 4,500 um2 in rows of their own) must move over the transistor rows, which the compiler cannot place yet.
 
