@@ -65,11 +65,21 @@ def run_point(name, folder, bench, corner, points, cpu):
     logs = list((ROOT / "build" / "signoff" / f"{name}.{tag}.sim.{bench}" / "spec" / bench).glob("*/run.log"))
     if len(logs) != 1:
         raise RuntimeError(f"{name} {tag}: expected one run log, found {len(logs)}")
+    return read_figures(logs[0].read_text(errors="replace"))
+
+
+def read_figures(text):
+    """Every 'name = number' line of a run log; a name printed without a number is left out,
+    and a garbled number is an error."""
     figures = {}
-    for line in logs[0].read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
-        if match:
+        if not match:
+            continue
+        try:
             figures[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise RuntimeError(f"garbled figure: {line.strip()!r}") from error
     return figures
 
 

@@ -90,3 +90,18 @@ def test_a_pull_down_without_threshold_is_an_error():
     values = {"xmsp_1.id": 0.3e-6, "xrest_1.id": 0.2e-6, "xpdt_1.id": 0.3e-6}
     with pytest.raises(stepmodel.ModelError):
         stepmodel.release({"fingers": fingers, "values": values}, CORNER, 50e-12)
+
+
+@pytest.mark.parametrize("key", ["node.vout", "full.vout"])
+def test_an_op_just_outside_the_regulated_band_is_refused(key):
+    values = {"node.vout": 1.2, "full.vout": 1.2}
+    values[key] = 1.2 + 0.0501
+    with pytest.raises(stepmodel.ModelError):
+        stepmodel.check_regulated(values, "case")
+    values[key] = 1.2 - 0.0501
+    with pytest.raises(stepmodel.ModelError):
+        stepmodel.check_regulated(values, "case")
+
+
+def test_an_op_just_inside_the_regulated_band_is_taken():
+    stepmodel.check_regulated({"node.vout": 1.2499, "full.vout": 1.1501}, "case")

@@ -109,6 +109,13 @@ def current(fingers, values, group, role=None):
     return sum(abs(values[f"{device['name']}.id"]) for device in picked), len(picked)
 
 
+def check_regulated(values, where, band=0.05):
+    """Both operating points must hold VOUT within 50 mV of 1.2 V, or they are false points."""
+    for key in ("node.vout", "full.vout"):
+        if abs(values[key] - VOUT) > band:
+            raise ModelError(f"{where}: the op is not at the regulated point ({key} at {values[key]:.4g} V)")
+
+
 def rest_values(core, corner, vin, workdir):
     """Currents, capacitances and gate levels of a candidate at rest, from its own netlist."""
     fingers = devices(core)
@@ -120,9 +127,7 @@ def rest_values(core, corner, vin, workdir):
         if f"{device['name']}.{field}" not in values]
     if missing:
         raise ModelError(f"{workdir}: not printed: {', '.join(missing[:5])}")
-    if abs(values["node.vout"] - VOUT) > 0.05 or abs(values["full.vout"] - VOUT) > 0.05:
-        raise ModelError(f"{workdir}: the op is not at the regulated point "
-                         f"(VOUT {values['node.vout']:.4g} and {values['full.vout']:.4g} V)")
+    check_regulated(values, workdir)
     rest = {"fingers": fingers, "values": values}
     rest["sensor"], _ = current(fingers, values, "ms")
     rest["m2"], diodes1 = current(fingers, values, "m1", "DIODE")
