@@ -41,6 +41,32 @@ compose ceilings values 1u 100n 10n
 set powerup = 0
 set attempt = 0
 set again = 1
+
+* A transient from an op on the false branch can abort at its first step, which voids the
+* run. So the op is scanned alone first, with the same test as a read, and a false op goes
+* straight to the power-up without a transient from it.
+op
+set op_plot = $curplot
+set filetype=ascii
+write state.raw
+shell rm -f rails.raw
+shell python3 $ROOT/verdrop/regulator/rails.py state.raw rails.raw
+load rails.raw
+set largest_op = "$&largest_node_v"
+setplot $op_plot
+let iq_op = (-i(vin) - i(vlsense)) * 1e6
+let found_op = (iq_op lt 0) or ($largest_op gt 10)
+set op_false = "$&found_op"
+echo "op_scan_v = $largest_op"
+echo "op_scan_iq_ua = $&iq_op"
+if $op_false eq 1
+  echo "op_false_point = 1"
+  set powerup = 1
+  alterparam powerup=1
+  reset
+end
+* back to the constants, so that the loop's own vectors are seen from every later plot
+setplot const
 while $again eq 1
   let ceiling = ceilings[$attempt]
   let tread = tread_op

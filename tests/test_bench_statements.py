@@ -175,6 +175,26 @@ def test_false_op_is_read_again_after_a_power_up(tmp_path):
     assert figures["vout_v"] == pytest.approx(1.2, abs=1e-6)
 
 
+@pytest.mark.parametrize("case, false", [("node_at_op_inside", 0), ("node_at_op_outside", 1)])
+def test_op_scanned_alone_goes_to_a_power_up_when_a_node_is_beyond_10_v(case, false, tmp_path):
+    figures = dc(case, tmp_path)
+    assert figures["op_scan_v"] == pytest.approx(10.1 if false else 9.9, abs=1e-6)
+    assert figures["powerup"] == false
+    assert ("op_false_point" in figures) == bool(false)
+    assert figures["false_point"] == 0
+    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, false", [("draws_at_op", 0), ("feeds_at_op", 1)])
+def test_op_scanned_alone_goes_to_a_power_up_when_vin_gives_less_than_the_load(case, false, tmp_path):
+    figures = dc(case, tmp_path)
+    assert figures["op_scan_iq_ua"] == pytest.approx(-0.1 if false else 0.1, abs=0.01)
+    assert figures["powerup"] == false
+    assert ("op_false_point" in figures) == bool(false)
+    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["iq_ua"] == pytest.approx(4, abs=0.01)
+
+
 def test_quiet_op_is_read_without_a_power_up(tmp_path):
     figures = dc("high_first", tmp_path)
     assert figures["powerup"] == 0

@@ -25,8 +25,8 @@ def test_dc_point_at_tt_matches_the_hand_figures(tmp_path):
     assert abs(values["iq_ua"] / values["iq_vss_ua"] - 1) < 0.01
 
 
-# one point a corner: no load where the power-up is quiet, and fs_hot at 1.6 V and 5 mA, where a
-# second dc point exists
+# one point a corner: no load where the power-up is quiet, and fs_hot at 1.6 V and 5 mA, where the
+# first circuit had a second dc point
 OP_AGAINST_POWER_UP = [("tt", 1.8, 0), ("ss_cold", 1.6, 0), ("ff_hot", 2.0, 0), ("sf_cold", 1.6, 0),
                        ("fs_hot", 1.6, 5e-3)]
 
@@ -53,7 +53,6 @@ def test_dc_point_at_full_load_leaves_room_for_m5(tmp_path):
     assert values["p_v"] <= 1.6 - 0.1
 
 
-@pytest.mark.xfail(strict=True, reason="a second dc point, see tests/misses.md")
 def test_dc_point_at_fs_hot_full_load_regulates(tmp_path):
     values = dc_point(corners()["fs_hot"], 1.6, 5e-3, tmp_path)
     print(f"fs_hot, 1.6 V, 5 mA: VOUT {values['vout_v']:.4f} V, P {values['p_v']:.3f} V, FB {values['fb_v']:.4f} V")
@@ -66,7 +65,6 @@ def test_light_load_kick_settles(tmp_path):
     assert settled(ripple, BAND_MV)
 
 
-@pytest.mark.xfail(strict=True, reason="the current loop keeps ringing at 5 mA, see tests/misses.md")
 def test_full_load_kick_settles(tmp_path):
     ripple = kick(corners()["tt"], 1.8, 5e-3, "50p", tmp_path)
     print(f"tt, 1.8 V, 5 mA, 50 pF: {ripple:.3f} mV peak to peak 7 to 11 us after the kick")
