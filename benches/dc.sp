@@ -41,32 +41,6 @@ compose ceilings values 1u 100n 10n
 set powerup = 0
 set attempt = 0
 set again = 1
-
-* A transient from an op on the false branch can abort at its first step, which voids the
-* run. So the op is scanned alone first, with the same test as a read, and a false op goes
-* straight to the power-up without a transient from it.
-op
-set op_plot = $curplot
-set filetype=ascii
-write state.raw
-shell rm -f rails.raw
-shell python3 $ROOT/verdrop/regulator/rails.py state.raw rails.raw
-load rails.raw
-set largest_op = "$&largest_node_v"
-setplot $op_plot
-let iq_op = (-i(vin) - i(vlsense)) * 1e6
-let found_op = (iq_op lt 0) or ($largest_op gt 10)
-set op_false = "$&found_op"
-echo "op_scan_v = $largest_op"
-echo "op_scan_iq_ua = $&iq_op"
-if $op_false eq 1
-  echo "op_false_point = 1"
-  set powerup = 1
-  alterparam powerup=1
-  reset
-end
-* back to the constants, so that the loop's own vectors are seen from every later plot
-setplot const
 while $again eq 1
   let ceiling = ceilings[$attempt]
   let tread = tread_op
@@ -104,12 +78,22 @@ while $again eq 1
   let moved = drift_mv gt 1
   set drifting = "$&moved"
 
-* a false or drifting op falls back to a power-up, a false power-up to a finer ceiling
+* An op with VOUT outside 1.2 V +-5% also falls back to the power-up. At mismatch samples of
+* the second circuit's extraction such ops were equilibria that the transient leaves at once,
+* and from some of them it aborted within picoseconds, which voids the run; those that did
+* not abort are read after a power-up instead, so a second point outside the window fails the
+* vout row only where a power-up reaches it too. op_vout_v keeps the op's value on record.
+  let outside = (abs(vout_start - vnom) gt 0.06) and ($powerup eq 0)
+  set op_outside = "$&outside"
+
+* a false, drifting or outside op falls back to a power-up, a false power-up to a finer ceiling
   set again = 0
   if $powerup eq 0
-    if ($false_point eq 1) or ($drifting eq 1)
+    if ($false_point eq 1) or ($drifting eq 1) or ($op_outside eq 1)
       echo "op_false_point = $false_point"
       echo "op_drift_mv = $&drift_mv"
+      echo "op_outside_window = $op_outside"
+      echo "op_vout_v = $&vout_start"
       set powerup = 1
       alterparam powerup=1
       reset

@@ -674,6 +674,95 @@ step at 2.0 V or 300 pF, and no start-up at 300 pF except at tt.
        placement description.
      - Netlist read by the reviewer.
 
+The built form against the review
+---------------------------------
+
+c1h was built with the changes listed under The built form in the load-step
+study. The table gives the state of each finding of the review of the chosen
+step circuit after the build, and the findings that the build itself made.
+Runs named "sign-off" are ``signoff run signoff/ldo.toml`` on the extraction
+of commit 6f20af6, described in the regulator's document, section Figures of
+the second circuit.
+
+.. list-table:: Findings after the build
+   :header-rows: 1
+   :widths: 6 40 14 40
+
+   * - ID
+     - State
+     - Severity now
+     - Covered by
+   * - H1
+     - Open. No train settles; first edge 282 to 498 mV, worst drop 344 to
+       818 mV, first release 252 to 421 mV.
+     - blocker
+     - Sign-off, step bench at 20 points. ``ldo:spec:undershoot`` and
+       ``ldo:spec:overshoot``.
+   * - H2
+     - Partly mended. At 5 mA the current loop has 65.5 to 141.0 degrees at
+       all ten points; at IL = 0 and 300 pF it has 26.3 to 41.5 degrees at
+       four corners, and ss_cold at IL = 0 prints no crossing.
+     - blocker
+     - Study runner, iloop at 20 points on the schematic. ``ldo:spec:iloop_pm``.
+   * - H4
+     - Mended. D sits at 1 mV at rest at tt and 1.6 V with the copy at
+       L = 2 um; with L = 1 um it sat at 17 and 24 mV at ff_hot and fs_hot,
+       2.0 V, and the longer copy passes less current still.
+     - pass
+     - Scratch ops of the study (not kept) and the power-up deck of the
+       regulator's circuit table.
+   * - H5
+     - Open. Eight clamp units lowered the worst re-step by 32 and 45 mV at
+       tt and fs_hot; re-steps still dip up to 818 mV.
+     - blocker
+     - Sign-off, step bench. ``open:ldo:fault/no_gate_floor``.
+   * - H6
+     - Open. The step bench keeps its 1 us ceiling, so the re-step figures in
+       sign-off may be low by up to the 354 mV seen on c1h.
+     - major
+     - Listed in the closing note of the build.
+   * - H7
+     - Not shown either way on the built form (see the regulator's Known
+       problems).
+     - major
+     - None.
+   * - H11
+     - Mended. Iq at IL = 0 is 5.83 to 7.70 uA on the extraction, inside the
+       10 uA stretch bar.
+     - pass
+     - Sign-off, dc bench.
+   * - H12
+     - The stale comments are mended in the placement description. The
+       dummy of MSP still has drain and source on D, as the device primitive
+       draws its end dummies.
+     - minor
+     - Netlist.
+   * - B1
+     - With the copy at L = 0.7 um, a load step at 1.8 and 2.0 V with 300 pF
+       set off an 850 mV limit cycle through MPD at 5 mA. Mended with the
+       copy at L = 2 um (0.1 to 1.2 mV peak to peak).
+     - pass
+     - Scratch single-edge deck at tt, 1.6 to 2.0 V (not kept); sign-off step
+       bench.
+   * - B2
+     - The first build missed the vout_mc row (29 mV standard deviation, a
+       sample at 1.1249 V). Mended with a larger input pair and mirrors in
+       the error amplifier: 14.7 mV, all printed values within 1.1697 to
+       1.2188 V.
+     - pass
+     - Sign-off, dc bench at 120 mismatch runs.
+   * - B3
+     - At 2 of the 120 mismatch runs (both at 5 mA) the dc transient aborts
+       within picoseconds of its op, which voids the run.
+     - major
+     - ``signoff sim`` of the dc bench at the mismatch runs.
+       ``ldo:spec:vout_mc``.
+   * - B4
+     - A power-up at ss_cold, 2.0 V and light load keeps up to 12.4 mV of
+       ripple.
+     - minor
+     - Sign-off, dc bench (``ripple_mv``).
+
 Status
 ------
 

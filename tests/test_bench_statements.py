@@ -175,26 +175,6 @@ def test_false_op_is_read_again_after_a_power_up(tmp_path):
     assert figures["vout_v"] == pytest.approx(1.2, abs=1e-6)
 
 
-@pytest.mark.parametrize("case, false", [("node_at_op_inside", 0), ("node_at_op_outside", 1)])
-def test_op_scanned_alone_goes_to_a_power_up_when_a_node_is_beyond_10_v(case, false, tmp_path):
-    figures = dc(case, tmp_path)
-    assert figures["op_scan_v"] == pytest.approx(10.1 if false else 9.9, abs=1e-6)
-    assert figures["powerup"] == false
-    assert ("op_false_point" in figures) == bool(false)
-    assert figures["false_point"] == 0
-    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-6)
-
-
-@pytest.mark.parametrize("case, false", [("draws_at_op", 0), ("feeds_at_op", 1)])
-def test_op_scanned_alone_goes_to_a_power_up_when_vin_gives_less_than_the_load(case, false, tmp_path):
-    figures = dc(case, tmp_path)
-    assert figures["op_scan_iq_ua"] == pytest.approx(-0.1 if false else 0.1, abs=0.01)
-    assert figures["powerup"] == false
-    assert ("op_false_point" in figures) == bool(false)
-    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-6)
-    assert figures["iq_ua"] == pytest.approx(4, abs=0.01)
-
-
 def test_quiet_op_is_read_without_a_power_up(tmp_path):
     figures = dc("high_first", tmp_path)
     assert figures["powerup"] == 0
@@ -224,12 +204,28 @@ def test_dc_false_point_turns_on_a_node_beyond_10_v(case, false, tmp_path):
     assert ("vout_v" in figures) == (not false)
 
 
-def test_low_dc_point_from_the_op_fails_the_vout_row(tmp_path):
+def test_low_dc_point_that_a_power_up_reaches_too_fails_the_vout_row(tmp_path):
     figures = dc("two_points", tmp_path, "5m")
-    assert figures["vout_start"] == pytest.approx(0.852, abs=1e-3)
-    assert figures["powerup"] == 0
+    assert figures["op_vout_v"] == pytest.approx(0.852, abs=1e-3)
+    assert figures["op_outside_window"] == 1
+    assert figures["powerup"] == 1
     assert "vout_v" in figures
     assert figures["vout_v"] < 1.14
+
+
+@pytest.mark.parametrize("case, outside", [("op_low_outside", 1), ("op_low_inside", 0), ("op_high_inside", 0),
+                                           ("op_high_outside", 1)])
+def test_op_outside_the_window_goes_to_a_power_up(case, outside, tmp_path):
+    figures = dc(case, tmp_path)
+    op_vout = {"op_low_outside": 1.139, "op_low_inside": 1.141, "op_high_inside": 1.259, "op_high_outside": 1.261}[case]
+    assert figures["powerup"] == outside
+    if outside:
+        assert figures["op_outside_window"] == 1
+        assert figures["op_vout_v"] == pytest.approx(op_vout, abs=1e-6)
+    else:
+        assert "op_outside_window" not in figures
+        assert figures["vout_start"] == pytest.approx(op_vout, abs=1e-6)
+    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-6)
 
 
 def test_missing_node_scan_fails_the_dc_run(tmp_path):

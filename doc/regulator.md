@@ -13,30 +13,35 @@
 
 ## Circuit
 
+The circuit is the second form of the current amplifier, the one chosen by the load-step study (`doc/step_study.md`, candidate c1h) and built with the changes listed under The built form there. Every device from VOUT back to P is lvt. The first circuit, with a `pfet_01v8` mirror 2 and MS3 as the only pull-down of P, is kept in the study as `designs/ldo/study/c0_first.toml`, and the Figures below that name it are its own.
+
+Currents at rest are from a power-up of the schematic at tt, 1.6 V and IL = 0 (a scratch deck that saves each finger's drain current 200 us after a 1 us VIN ramp, on the work tree of commit 6f20af6, not kept), where VOUT is 1.2001 V, P 0.936 V, D 1 mV and Iq 6.51 uA.
+
 | Group | Devices | Current at rest, tt, 1.6 V | Role |
 |---|---|---|---|
-| `mp` | pass array, 40 native fingers of 5/0.5 um | 1.64 uA | follower from P to VOUT |
+| `mp` | pass array, 40 native fingers of 5/0.5 um | 1.63 uA | follower from P to VOUT |
 | `div` | 12 segments, FB after 6 | 1.0 uA | beta = 0.5 |
-| `ms` | 2 fingers of pfet_01v8_lvt 1.0/0.5 um, source and well on ISENSE, gate G | 0.64 uA | sensor |
-| `ms12` | nfet_01v8_lvt pair, MS1 diode and MS2, 4 fingers of 0.5/1.0 um each | 0.64 uA each | MS2 takes the sensor current from node A |
-| `ms3`, `ms3b` | two fingers of nfet_01v8_lvt 0.42/20 um in series | 5.8 nA | pull-down from P, about 1/100 of MS1 |
-| `m1`, `ra` | nfet_01v8_lvt mirror, 8 units of 1.0/1.0 um, and RA = 2.0 MOhm | M2 40 nA | mirror 1, A to B |
-| `m2`, `rb` | pfet_01v8 mirror, 8 units of 2.0/1.0 um, and RB = 1.6 MOhm | M5 5.8 nA | mirror 2, B to P |
-| `rz`, `cz` | 300 kOhm and 5 pF to VSS | none | lead network at P |
-| `eapair`, `ean1`, `ean2`, `eap` | pfet_01v8_lvt input pair 1.0/1.0 um (FB on A, VREF on B) and 1:1 mirrors of 2.0/4.0 um | 0.1 uA a side | symmetrical OTA |
+| `ms` | 2 fingers of pfet_01v8_lvt 1.0/0.5 um, source and well on ISENSE, gate G | 0.61 uA | sensor |
+| `ms12` | nfet_01v8_lvt pair, MS1 diode and MS2, 4 fingers of 0.5/1.0 um each | 0.61 and 0.60 uA | MS2 takes the sensor current from node A |
+| `m1`, `ra` | nfet_01v8_lvt mirror, 8 units of 1.0/1.0 um, and RA of 4 segments | M1 0.12 uA, M2 1.19 uA | mirror 1, A to B |
+| `m2`, `rb` | pfet_01v8_lvt mirror, M4 one unit and M5 eight units of 2.0/4.0 um in 1/4 um fingers, and RB of 3 segments | M4 11 nA, M5 92 nA | mirror 2, B to P |
+| `rest` | 2 fingers of nfet_01v8_lvt 1/4 um from the NA bias line | 92 nA | rest sink of P, takes M5's current and its leakage at 125 C |
+| `msp`, `pdt`, `mpd` | comparator: a sensor copy of pfet_01v8_lvt 1/2 um against a sink of 6 fingers of nfet_01v8_lvt 2/4 um from NA, driving 2 nfet_01v8_lvt 1/1 um fingers from P to VSS | MSP 16 nA, MPD off | pull-down of P after a release, off at rest |
+| `rz`, `cz` | 1 segment and 2 stacked MIM units to VSS | none | lead network at P |
+| `eapair`, `ean1`, `ean2`, `eap` | pfet_01v8_lvt input pair in 1/2 um fingers, 8 um2 a side (FB on A, VREF on B), and 1:1 mirrors in 2/4 um fingers | 0.1 uA a side | symmetrical OTA |
 | `eacn`, `eacn1`, `eacp`, `cpt`, `cpb`, `cps` | cascodes of 1.0/1.0 um and their PMOS bias | 0.1 uA | cascoded output at G |
-| `cg` | 10 pF to VSS | none | dominant pole of the voltage loop |
-| `ia0` | 16 fingers of pfet_01v8_lvt 1.0/2.0 um from PB | 0.86 uA | IA0 into node A |
-| `flsrc`, `flt`, `flb`, `clamp` | floor reference of two nfet_01v8_lvt 1/1 um diodes at 0.48 uA, and an nfet_01v8 1/1 um follower from VIN into P | clamp at most 0.24 nA | gate floor |
+| `cg` | 3 stacked MIM units to VSS, 7.5 pF | none | dominant pole of the voltage loop |
+| `ia0` | 34 fingers of pfet_01v8_lvt 1.0/2.0 um from PB | 1.82 uA | IA0 into node A |
+| `flsrc`, `flt`, `flb`, `clamp` | floor reference of two nfet_01v8_lvt 1/1 um diodes at 0.48 uA, and 8 units of nfet_01v8 1/1 um as a follower from VIN into P | clamp off | gate floor |
 | `bpair`, `tails`, `bnm`, `bnb`, `pbm`, `rbias`, `start` | bias generator | 0.81 uA | makes every bias from VREF and a resistor |
 
 The bias generator holds a tap X of a 14-segment ladder at VREF with a PMOS pair, so each bias unit carries VREF / 1.2 MOhm / 5 = 0.1 uA, and the top of the same ladder (0.70 to 0.77 V) biases the NMOS cascodes of the error amplifier. The `start` device pulls the PB line down while X sits below VREF and is off at rest. Without it a VIN ramp left the generator off.
 
-The error amplifier is a symmetrical OTA with cascodes on both output stacks. Its gain is well above the factor of 10 over a plain five-transistor stage that the sizing assumed, so the outer loop's dominant pole sits lower than the sizing predicts. The clamp is a standard-threshold device, because an lvt follower leaked 4.2 nA into P at ff_hot, of the order of the 5 to 6 nA that MS3 sinks at rest. MS3 is two fingers in series, because the kit's combined model library has no bin longer than 20 um.
+Against the first circuit, the rest sink from NA holds both mirrors on at IL = 0, so P moves within tens of nanoseconds of a load edge instead of 30 to 40 ns, and it takes what M5 supplies, including M5's leakage at 125 C, which a `pfet_01v8` mirror 2 was used to avoid. The comparator pulls P down only once the sensor copy MSP passes the sink PDT, so it has no small-signal gain at rest. Its copy is long (L = 2 um), because with L = 0.7 um the copy sat near the threshold at 5 mA and a load step at 1.8 and 2.0 V with 300 pF set off a limit cycle through MPD (850 mV peak to peak at tt and 2.0 V in a scratch deck on the schematic). The clamp is the only standard-threshold device and is off the signal path: it is the gate floor, and an lvt follower leaked 4.2 nA into P at ff_hot. The error amplifier is a symmetrical OTA with cascodes on both output stacks. Its input pair and mirrors were made larger than in the first circuit because they set the spread of VOUT under mismatch (The built form, in `doc/step_study.md`).
 
 ## Layout
 
-The placement description packs the groups in eight rows: the pass array, mirror 2, the floor source and the sensor at the bottom, with the pass array at the left where VIN and VOUT enter, then the sensor copies and mirror 1, the bias generator, the error amplifier, the ladders with C_Z, and C_G across the top. VIN and VOUT run on 2 um met4 tracks. `signoff run signoff/ldo.toml` passes drc, lvs and pex (with wire resistance) on both cells, and prints 11,349 um2 for the core and 11,632 um2 for `verdrop_ldo`, against the 12,000 um2 bar, at commit de3a661.
+The placement description packs the groups in five rows: the pass array, mirror 2, the sensor, the comparator copy and the floor source at the bottom, with the pass array at the left where VIN and VOUT enter; then IA0 and the bias mirrors; the error amplifier's pair and PMOS side with the threshold and rest sinks and MS1 and MS2; mirror 1, the floor, the pull-down, the bias loads and the NMOS mirrors; and the ladders with C_Z and C_G across the top. VIN and VOUT run on 2 um met4 tracks. `signoff run signoff/ldo.toml` passes drc, lvs and pex (with wire resistance) on both cells and prints 11,560 um2 for the core and 11,735 um2 for `verdrop_ldo`, against the 12,000 um2 bar, on the work tree of commit 6f20af6. The first circuit's layout was 11,632 um2 in eight rows. The compensation MIMs are not placed over the transistor rows: the compiler routes on met3 stubs and met4 tracks, which the stacked MIM's met3, met4 and met5 plates would block, so C_G was cut from four units to three instead (see The built form in `doc/step_study.md`).
 
 ## Extracted netlist for the benches
 
@@ -67,7 +72,9 @@ All three benches instantiate `verdrop_ldo` with VSS on ground and VREF an ideal
 
 An op of the full netlist is fragile, for two reasons. The voltage term of the res_xhigh_po body gives the equations a false branch (see False points), and the circuit itself has more than one equilibrium at some points and mismatch samples (see Known problems). In a sweep of the 180 dc runs of the rows on the own extraction, Newton from the all-zero guess landed on the false branch in 7 runs (nodes at up to 1.7 kV) and ended in an ngspice error in 3 more, and dynamic gmin stepping landed on it in 4 and ended in an error in 3. The dc and step decks therefore skip both with `.options noopiter gminsteps=0`, so the op comes from ngspice's adaptive source stepping, which raises every source from zero in the way a slow power-up does. With `rshunt`, every node gets a 10 TOhm path to ground, so that no node floats at zero sources, where an iterate once overflowed the resistor's body expression. The 7,500 nodes of the extraction then draw about 1.5 nA in all, against an Iq of 4 to 6 uA.
 
-Source stepping still ended on a false or an unstable point in 2 of the 180 dc runs on one extraction (tt, 2.0 V, 5 mA, sample 1, and ss_cold, 2.0 V, 5 mA, where VOUT started at 0.728 V and climbed), and in 1 of 180 with a 1 POhm shunt, which aborted the transient. ngspice takes the op again for every transient, from the state the last analysis left, and which point it finds changes with the shunt, the tolerances and the order of the extracted netlist, so no setting was found that is right everywhere. The dc bench therefore repeats a run whose op is false, or whose mean still drifts by more than 1 mV, as a power-up from a 1 us VIN ramp (`alterparam powerup=1` and `reset`), read over the same two spans up to 200 us. It prints `op_false_point` and `op_drift_mv` for the op it gave up on, and `powerup` = 1. A false or drifting op can therefore only fail a row or cost a power-up. A stable second point is read as it is: the stand-in `tests/cases/dc_two_points.spice`, which holds a stable point at 0.852 V beside the one at 1.2 V, shows that an op on the low point prints `vout_v` = 0.852 V, which fails the vout row. A stable second point inside the window could pass a row that the power-up's point fails, and only a comparison with the power-up shows that none does, so the op has been held against the power-up at every run of the rows (see Operating point against power-up). The step bench has no such fallback, and its op held at every one of its 20 runs on both extractions that were swept. A transient from an op on the false branch can abort before anything is scanned, which voids the run. That was seen at one mismatch sample (tt, 2.0 V, 5 mA, sample 5) on two extractions with the 1 POhm shunt, and in no run with the 10 TOhm one, but nothing in the deck can prevent it.
+Source stepping still ended on a false or an unstable point in 2 of the 180 dc runs on one extraction (tt, 2.0 V, 5 mA, sample 1, and ss_cold, 2.0 V, 5 mA, where VOUT started at 0.728 V and climbed), and in 1 of 180 with a 1 POhm shunt, which aborted the transient. ngspice takes the op again for every transient, from the state the last analysis left, and which point it finds changes with the shunt, the tolerances and the order of the extracted netlist, so no setting was found that is right everywhere. The dc bench therefore repeats a run whose op is false, or whose mean still drifts by more than 1 mV, as a power-up from a 1 us VIN ramp (`alterparam powerup=1` and `reset`), read over the same two spans up to 200 us. It prints `op_false_point` and `op_drift_mv` for the op it gave up on, and `powerup` = 1. A false or drifting op can therefore only fail a row or cost a power-up. A stable second point is read as it is: the stand-in `tests/cases/dc_two_points.spice`, which holds a stable point at 0.852 V beside the one at 1.2 V, shows that an op on the low point prints `vout_v` = 0.852 V, which fails the vout row. A stable second point inside the window could pass a row that the power-up's point fails, and only a comparison with the power-up shows that none does, so the op has been held against the power-up at every run of the rows (see Operating point against power-up). The step bench has no such fallback, and its op held at every one of its 20 runs on both extractions that were swept. A transient from an op on the false branch can abort before anything is scanned, which voids the run. That was seen at one mismatch sample (tt, 2.0 V, 5 mA, sample 5) on two extractions of the first circuit with the 1 POhm shunt, and on the extractions of the second circuit it became common: with the former deck, 13 of the 30 samples at tt, 1.6 V and 5 mA aborted on the extraction of an uncommitted form with the comparator copy at L = 0.7 um, and 1 of 30 on the extraction of commit 6f20af6 (`signoff sim` of the former deck with `--corner tt --at vdd=1.6 --at iload=5e-3 --samples 30`).
+
+Two ways to keep such runs from being voided were tried on the extraction of commit 6f20af6 over the 60 mismatch runs at tt and 1.6 V, and neither was kept. Scanning ngspice's `op` before the read, and sending a false op to the power-up, left sample 11 at 5 mA voided: its `op` ended at VOUT = 1.196 V, while the transient's own op, taken afresh after a `reset`, ended at 1.280 V and the transient aborted. Scanning the op of a 1 ps transient instead sent fewer runs to a power-up (6 against 22), but the 1 ps transient itself aborted at the same sample, and on the 180 runs of a whole sign-off run at 6 (tt, sample 11 at 1.6 V and 5 mA, samples 10, 14, 21 and 26 at 2.0 V and 5 mA, and sample 18 at 2.0 V and IL = 0). Both forms took a second op in every run, about 5 s of the 12 to 15 s that a run from the op takes on this extraction. The bench therefore keeps the one op of the transient, and adds one test to those of the read: an op with VOUT outside 1.2 V +-5% falls back to the power-up like a false or drifting one, and prints `op_outside_window` = 1 and the op's VOUT as `op_vout_v`. In the whole sign-off run with the 1 ps scan, 20 of the 180 ops lay outside the window. A second point outside the window that the op finds is therefore read after a power-up, and fails the vout row only where the power-up reaches it too, as the stand-in `tests/cases/dc_two_points.spice` does (`tests/test_bench_statements.py`). The runs whose transient aborts stay voided: 2 of the 120 mismatch runs with this bench, both at 5 mA, and the vout_mc row stays open with them.
 
 ### dc
 
@@ -78,7 +85,7 @@ Source stepping still ended on a false or an unstable point in 2 of the 180 dc r
 | `vout_v` | the sample in the read window farthest from the nominal 1.2 V, so that a ripple counts against either bound |
 | `iq_ua` | the mean VIN current less the mean load current in the read window |
 | `vout_start` | VOUT at the start of the transient, the op or 0 V |
-| `powerup`, `op_false_point`, `op_drift_mv` | 1 when the run was repeated as a power-up, and why |
+| `powerup`, `op_false_point`, `op_drift_mv`, `op_outside_window`, `op_vout_v` | 1 when the run was repeated as a power-up, why, and the op's VOUT |
 | `drift_mv`, `ripple_mv` | the change of the mean of VOUT from the 20 us before, and its peak to peak in the read window |
 | `t_settle_us` | the last time VOUT stood more than 1 mV from its final mean |
 | `largest_node_v`, `attempts`, `false_point` | the node scan and the repeats of a false run, see below |
@@ -122,7 +129,64 @@ The res_xhigh_po body model of the kit loses resistance above some 90 V across a
 
 The measurement statements of the three decks are held by `tests/test_bench_statements.py`, which runs the decks in plain ngspice on stand-in regulators whose VOUT follows a written waveform (`tests/cases/dc_*.spice`, `step_*.spice` and `startup_*.spice`). Each limit of a deck's own rules has a case just inside and just past it, the worst of two unequal deviations is taken in both orders, and a garbled waveform and a missing cell fail the run. `tests/test_regulator.py` holds the dc bench against its former power-up form (`tests/cases/dc_powerup.sp`) on the schematic at one point of each corner, within 0.5 mV in VOUT and 1% in Iq.
 
-## Figures
+## Figures of the second circuit
+
+The figures below are from one `signoff run signoff/ldo.toml` on the work tree of commit 6f20af6 on eight cores, with an intermediate form of the dc bench that scanned a 1 ps transient's op first (see Operating point). The step and start-up benches are those of the commit, and the dc bench of the next commit differs only in how it takes the op. The own extraction of `verdrop_ldo` was simulated with each corner's process, temperature and passives.
+
+### dc
+
+| Corner | VIN | VOUT, IL 0 | Iq, IL 0 | VOUT, 0.1 mA | VOUT, 1 mA | VOUT, 5 mA | Largest ripple | Power-ups |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.6 V | 1.2002 V | 6.53 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.0 mV | 0 |
+| tt | 1.8 V | 1.2002 V | 6.59 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.0 mV | 1 |
+| tt | 2.0 V | 1.2003 V | 6.64 uA | 1.2003 V | 1.2003 V | 1.2003 V | 0.1 mV | 0 |
+| ss_cold | 1.6 V | 1.2001 V | 5.83 uA | 1.2001 V | 1.2001 V | 1.2001 V | 0.1 mV | 0 |
+| ss_cold | 1.8 V | 1.2002 V | 5.90 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.0 mV | 0 |
+| ss_cold | 2.0 V | 1.2003 V | 5.96 uA | 1.2003 V | 1.1950 V | 1.2003 V | 9.7 mV | 1 |
+| ff_hot | 1.6 V | 1.2016 V | 7.56 uA | 1.2016 V | 1.2016 V | 1.2016 V | 0.0 mV | 0 |
+| ff_hot | 1.8 V | 1.2017 V | 7.62 uA | 1.2017 V | 1.2017 V | 1.2017 V | 0.0 mV | 0 |
+| ff_hot | 2.0 V | 1.2018 V | 7.68 uA | 1.2018 V | 1.2018 V | 1.2018 V | 0.0 mV | 0 |
+| sf_cold | 1.6 V | 1.2001 V | 6.16 uA | 1.2001 V | 1.2001 V | 1.2001 V | 0.0 mV | 0 |
+| sf_cold | 1.8 V | 1.2002 V | 6.23 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.0 mV | 0 |
+| sf_cold | 2.0 V | 1.2003 V | 6.30 uA | 1.2003 V | 1.2003 V | 1.2003 V | 0.2 mV | 0 |
+| fs_hot | 1.6 V | 1.2055 V | 7.47 uA | 1.2055 V | 1.2055 V | 1.2055 V | 0.0 mV | 1 |
+| fs_hot | 1.8 V | 1.2057 V | 7.57 uA | 1.2056 V | 1.2056 V | 1.2056 V | 0.0 mV | 0 |
+| fs_hot | 2.0 V | 1.2057 V | 7.70 uA | 1.2057 V | 1.2057 V | 1.2057 V | 0.0 mV | 0 |
+
+Every point regulates within 6 mV of 1.2 V, from 1.1950 V (ss_cold, 2.0 V, 1 mA) to 1.2057 V (fs_hot, 1.8 and 2.0 V), and Iq is 5.83 to 7.70 uA at no load, which meets the 20 uA row and the 10 uA stretch row. At ss_cold, 2.0 V and 1 mA the run fell back to a power-up and read 9.7 mV of ripple. Over the 120 mismatch runs VOUT spans 1.1697 to 1.2188 V (sample 19 at 1.6 V and sample 4 at 2.0 V), and Iq at no load 5.85 to 7.12 uA, but sign-off voided 6 of those runs (see Operating point). With the dc bench of the next commit, a `signoff sim` of the same 120 runs (`--corner tt --at vdd=1.6,2.0 --at iload=0,5e-3 --samples 30`) printed the same span of VOUT, sent 21 runs to a power-up and voided 2, both at 5 mA (sample 11 at 1.6 V and sample 21 at 2.0 V), so the iq_mc row, at IL = 0, is met and the vout_mc row stays open. Over 30 samples at tt, 1.6 V and IL = 0 the standard deviation of VOUT is 14.7 mV, against 29 mV on the extraction of the first build of this circuit with the smaller error amplifier (`doc/step_study.md`). 24 of the 180 runs fell back to a power-up.
+
+### start-up
+
+VOUT stays within the window 36.0 us (ff_hot, 300 pF, 5 mA) to 55.7 us (ss_cold, 50 pF, 5 mA) after the ramp starts, against 51.0 to 66.6 us for the first circuit, because C_G is 7.5 pF instead of 10 pF. The stretch row of 5 us is still missed. Every power-up ended within the window with at most 1.1 mV of ripple.
+
+### step
+
+| Corner | CL | VIN | First edge | Worst drop | First release | Worst rise | Rise while the load rises | Settling after r1 | Attempts |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 50 pF | 1.6 V | 392 mV | 715 mV | 335 mV | 335 mV | 334 mV | 6.2 us | 1 |
+| tt | 50 pF | 2.0 V | 376 mV | 743 mV | 343 mV | 343 mV | 380 mV | 7.9 us | 1 |
+| tt | 300 pF | 1.6 V | 382 mV | 790 mV | 307 mV | 307 mV | 292 mV | 7.1 us | 1 |
+| tt | 300 pF | 2.0 V | 353 mV | 760 mV | 306 mV | 306 mV | 395 mV | 9.0 us | 1 |
+| ss_cold | 50 pF | 1.6 V | 344 mV | 344 mV | 300 mV | 300 mV | 277 mV | 7.1 us | 1 |
+| ss_cold | 50 pF | 2.0 V | 380 mV | 381 mV | 294 mV | 433 mV | 594 mV | 12.1 us | 1 |
+| ss_cold | 300 pF | 1.6 V | 387 mV | 387 mV | 281 mV | 281 mV | 267 mV | 7.2 us | 1 |
+| ss_cold | 300 pF | 2.0 V | 282 mV | 506 mV | 272 mV | 402 mV | 623 mV | 12.1 us | 1 |
+| ff_hot | 50 pF | 1.6 V | 468 mV | 710 mV | 373 mV | 373 mV | 374 mV | 5.9 us | 1 |
+| ff_hot | 50 pF | 2.0 V | 453 mV | 732 mV | 406 mV | 406 mV | 397 mV | 2.3 us | 1 |
+| ff_hot | 300 pF | 1.6 V | 428 mV | 742 mV | 346 mV | 346 mV | 336 mV | 4.3 us | 1 |
+| ff_hot | 300 pF | 2.0 V | 414 mV | 717 mV | 354 mV | 354 mV | 430 mV | 3.4 us | 1 |
+| sf_cold | 50 pF | 1.6 V | 327 mV | 647 mV | 287 mV | 287 mV | 287 mV | 6.9 us | 1 |
+| sf_cold | 50 pF | 2.0 V | 310 mV | 777 mV | 287 mV | 288 mV | 440 mV | 12.0 us | 1 |
+| sf_cold | 300 pF | 1.6 V | 342 mV | 781 mV | 259 mV | 259 mV | 245 mV | 7.7 us | 1 |
+| sf_cold | 300 pF | 2.0 V | 302 mV | 760 mV | 252 mV | 258 mV | 467 mV | 12.1 us | 1 |
+| fs_hot | 50 pF | 1.6 V | 473 mV | 793 mV | 379 mV | 379 mV | 381 mV | 4.8 us | 1 |
+| fs_hot | 50 pF | 2.0 V | 460 mV | 775 mV | 421 mV | 422 mV | 418 mV | 6.2 us | 1 |
+| fs_hot | 300 pF | 1.6 V | 498 mV | 818 mV | 362 mV | 362 mV | 355 mV | 4.7 us | 1 |
+| fs_hot | 300 pF | 2.0 V | 492 mV | 790 mV | 369 mV | 369 mV | 357 mV | 6.6 us | 1 |
+
+No train settles: after the first release VOUT stays more than 2 mV from its no-load value for the whole 12 us window at every corner, because after a release only the divider and the sensor draw from CL once MPD has pulled P down, so `undershoot_mv` and `overshoot_mv` are not printed. The first edge from rest dips 282 to 498 mV, against 294 to 592 mV for the first circuit, but a re-step 100 ns to 1 us after a release dips up to 818 mV (fs_hot, 300 pF, 1.6 V), because MPD leaves P far below its rest level (review finding H5). At ss_cold the worst drop is the first edge, and the rise while the load is still rising reaches 623 mV at ss_cold, 2.0 V and 300 pF. The step bench took 2,703 s over its 20 runs and the dc bench 3,236 s over its 180 in this run, against 1,391 and 816 s for the first circuit in the clean-clone run of 5994d56; a run from the op takes 12 to 15 s here, of which ngspice's source stepping takes about 8 s (a scratch deck timed on one core).
+
+## Figures of the first circuit
 
 The figures below are from `.ci/run` on a clean clone of commit 5994d56 on two cores, whose `signoff run signoff/ldo.toml` simulated the own extraction of `verdrop_ldo` with each corner's process, temperature and passives, and VIN as listed. The later commits change only the test runner and the documents.
 
@@ -285,13 +349,14 @@ This fits the 50 minutes only under those two conditions. A faulted train that r
 
 ## Known problems
 
-These are the open results of the benches and checks above. The first and the fourth are listed cases in `tests/misses.md`.
+These are the open results of the benches and checks above for the second circuit. The first circuit's limit cycle at 5 mA and its second point at fs_hot, 1.6 V and 5 mA on the schematic are gone: the small kick at 5 mA now settles (0.011 mV peak to peak 7 to 11 us after it) and the op at fs_hot, 1.6 V and 5 mA regulates at 1.2062 V (`tests/test_regulator.py` on the work tree of commit 6f20af6), so both cases left `tests/misses.md`.
 
-- The current loop holds a limit cycle at 3 to 5 MHz once a load flows, with G still. After a power-up the former dc bench read up to 15.7 mV peak to peak of ripple at sf_cold, and after a load edge the cycle grows so large that no step train settles. The mirrors switch fully on and off around the weak pull-down of MS3, which the small-signal model of the sizing cannot show. The current amplifier is redesigned in the load-step study.
-- The dc bench started from the op sees less of that limit cycle than a power-up excites. In the sweep of both forms on one extraction (the op form of 92196ce against the power-up of f4d324a, see Operating point against power-up), 58 of the 180 dc runs showed more than 1 mV of ripple after a power-up and 7 from the op, and the worst-sample `vout_v` moved by up to 10.7 mV towards 1.2 V (sf_cold, 2.0 V, 0.1 mA), while the mean of VOUT agreed within 0.49 mV at every run. The ripple remains visible in the start-up bench (`ripple_mv`, up to 4.8 mV at sf_cold, 5 mA) and it keeps every step train from settling, so the step rows stay missed. Once a circuit regulates without a limit cycle, both forms read the same point.
-- At tt, 1.6 V and 5 mA, mismatch sample 21 has a second stable dc point. The op from source stepping and the former power-up both end at VOUT = 1.1469 V. In scratch runs with ngspice's default compatibility mode instead of the one sign-off sets, gmin stepping and a node set on VOUT found 1.1588 V instead, and a transient of 400 us from that op held it within 0.003 mV. The benches read the lower point, which is the one a power-up reaches. The cause has not been traced yet, and it bears on the spread of VOUT under mismatch.
-- At fs_hot, 1.6 V and 5 mA on the schematic, the operating point found by gmin stepping without Newton's first iteration (`verdrop/regulator/quick.py`) is a second, self-consistent point at VOUT = 0.852 V. Plain Newton finds 1.2009 V. The benches' op from source stepping ends at 1.2006 V on the extraction, as does the start-up bench's power-up, and the op lies 0.42 mV from the former power-up on the schematic. Whether a load step can reach the low point is not known while the trains do not settle.
-- The op of the full netlist is fragile, and a transient can land on a false point too, both because of the voltage term of the res_xhigh_po body (see Benches). The benches take the op from source stepping with a 1 POhm shunt on every node, and repeat a run with a node beyond 10 V or whose block feeds VIN. `verdrop/regulator/quick.py` rejects an op whose lead network carries current or whose FB lies outside the rails. The choice of op method rests on the 180 dc runs compared above, and a later circuit or sample can still find a method's weak spot, so a changed design must be checked against the start-up bench's end point.
-- Mirror 2 is `pfet_01v8`, which breaks the specification's rule of lvt devices on the signal path (`open:ldo:lvt_signal_path`).
-- The bias loop holds X 0.3% to 9.7% above VREF, worst at the hot corners and 2.0 V, from drain-voltage differences in its mirrors, so IA0 is 0.84 to 0.92 uA instead of 0.80 uA. These figures come from a scratch deck of the first compile that is not kept.
+- No step train settles, and a re-step 100 ns to 1 us after a release dips up to 818 mV, because MPD pulls P far below its rest level and the floor clamp holds it only near FL less a standard threshold (review finding H5). The step rows and the two step faults stay open.
+- The current loop has 26 to 42 degrees at IL = 0 and 300 pF at four corners on the schematic, and its probe's op at ss_cold and IL = 0 lands where the loop gain has no crossing (`doc/step_study.md`). A second RZ segment mended IL = 0 and broke 5 mA on the schematic of an earlier form, so the compensation must follow the load.
+- At ss_cold and 2.0 V a power-up at light load keeps a ripple of up to 9.7 mV peak to peak in the read window (1 mA in the run above; 12.4 mV at 0.1 mA in an earlier run of the same circuit), a limit cycle of the current loop at light load and cold. VOUT stays inside the window.
+- The op of the extraction is fragile. In the whole sign-off run 24 of the 180 dc runs fell back to a power-up, and with the committed dc bench the transient aborts within picoseconds of its op at 2 of the 120 mismatch runs, which voids them (see Operating point). The vout_mc row therefore stays open, although every value printed lies inside its bounds.
+- The reviewer of c1h found a second dc point at the cold corners at 5 mA with P at VIN (H7). Ops from five initial guesses with `.nodeset` on an earlier form of the build (the comparator copy at 0.7 um and the smaller error amplifier) gave only the regulating point at ss_cold and sf_cold, 1.6 and 2.0 V, but the same guesses also gave only that point on c1h, so they do not show that the second point is gone, and the built form was not tried.
+- The start-up takes 36 to 56 us against the 5 us stretch bar, because the error amplifier slews C_G with about 0.1 uA.
+- The sizing code (`doc/sizing.md`) still models the first circuit, with MS3 as the pull-down, so its predicted margins do not describe the built circuit (`open:sizing:prediction`).
+- The bias loop holds X 0.3% to 9.7% above VREF, worst at the hot corners and 2.0 V, from drain-voltage differences in its mirrors. These figures come from a scratch deck of the first circuit's compile that is not kept, and the bias generator is unchanged.
 - ngspice applies no temperature coefficient to the res_xhigh_po body (see `doc/primitives.md`), so every bias current above drifts less in simulation than on silicon.

@@ -2,6 +2,8 @@
 
 The regulator is sized from the Type III current-amplifier equations of Compact and Scalable Capacitorless Linear Voltage Regulator (chapter 3 and appendix B.6) and from a small-signal model of the folded current amplifier of the plan. Every expression is held against ngspice on a controlled-source netlist before a sizing decision rests on it. The device values come from sweeps of the kit's models at the five corners of the specification. The first proposal is in `verdrop/sizing/proposal.py`, and `make sizing` writes it to `build/sizing/sizing.toml`, which is committed as `designs/ldo/sizing.toml` for the compiler and held equal to a fresh build by a `[[rebuilt]]` entry.
 
+This document and the sizing code model the first circuit, with MS3 as the only pull-down of P and a `pfet_01v8` mirror 2. The regulator built now is the second form of the current amplifier, chosen and changed in the load-step study (`doc/step_study.md`), and its loops are not modelled here yet (`open:sizing:prediction`).
+
 Unless a figure names another run, it comes from `make test` (the tests named beside it) or from `python -m verdrop.sizing --figures`, both run at commit 9bfe744 on the operating points of `python -m verdrop.sizing.devices`.
 
 ## Thesis equations against ngspice

@@ -1,6 +1,6 @@
 # Load-step study
 
-The first compiled regulator regulates at DC but misses the undershoot and overshoot rows by about 3.5 times, and its mirror 2 is `pfet_01v8`, against the specification's lvt signal path. This study measured four current amplifiers against it on the step bench, the dc bench and the two loop probes, and chose one for the next build. No candidate meets the step rows or the current-loop row yet. The chosen circuit, c1h, is the only eligible one that keeps every dc point of the vout row and it passes the most current-loop points. The reasons it still fails are given below with what comes next.
+The first compiled regulator regulates at DC but misses the undershoot and overshoot rows by about 3.5 times, and its mirror 2 is `pfet_01v8`, against the specification's lvt signal path. This study measured four current amplifiers against it on the step bench, the dc bench and the two loop probes, and chose one for the next build. No candidate meets the step rows or the current-loop row yet. The chosen circuit, c1h, is the only eligible one that keeps every dc point of the vout row and it passes the most current-loop points. The reasons it still fails are given below with what comes next, and its built form, with the changes that the build needed, is described in the section The built form.
 
 ## How the figures were made
 
@@ -77,7 +77,7 @@ The chosen circuit is c1h. It is the only eligible candidate that keeps every po
 
 c3 was the first choice, because its first dip is the smallest at every point run (271 mV at tt, 1.6 V and 50 pF) and its Iq is the least. Its review found that its current loop is nearly or fully unstable at 5 mA at tt on the corner's 1.8 V and at ff_hot (3.8 and -16.0 degrees at 50 pF), that it has no crossing at 5 mA at ss_cold and fs_hot, and that the dc bench prints no figure at ss_cold, 1.6 V and 5 mA. The study's dc grid then found three such points at ss_cold, so a build of c3 would break the vout row that is met today. c2's boost closes the current loop by itself once RA is shorted, against the rule that every path closing the loop at rest passes through mirror 1 and RA.
 
-c1h is not built yet, because four things stand between it and a signed-off block:
+When the study ended, four things stood between c1h and a signed-off block. The built form (next section) mends the comparator at rest and cuts the area, and the rest still stands:
 
 - The re-steps. After a release MPD pulls P far below its no-load level, because the floor clamp only acts near FL less a standard threshold and MPD overpowers it. P was 0.24 V against 0.94 V at rest 300 ns after a release at tt, 1.6 V and 50 pF (a copy of the step deck with P printed), and that re-step dips 653 mV. The floor must hold P within the dead band that the turn-on current can cross, and MPD must let go before P reaches it.
 - The current loop at IL = 0 and 300 pF has 27 to 40 degrees at every corner, and at 5 mA it is unstable at ff_hot and fs_hot. At 2.0 V its step train rings: the first edge dips 846 to 859 mV and the first release rises 455 to 692 mV at tt and ff_hot. The lead network and the mirror gain must be set again for both ends of the load, and c3's load-following sink is one way to separate them. Added to c1h with 2, 4 and 12 fingers a side it raised the margins at IL = 0 (8 of 10 points at 12 fingers) but took the crossing away at 5 mA at 2 to 8 of the 10 points.
@@ -86,6 +86,38 @@ c1h is not built yet, because four things stand between it and a signed-off bloc
 - Its area is 19,093 um2 in the present placement, against the 12,000 um2 bar, because mirror 2 in 1/4 um fingers and the 34 IA0 fingers widen two rows to 191 and 156 um. The compensation MIMs (C_G and C_Z, about 4,500 um2 in rows of their own) must move over the transistor rows, which the compiler cannot place yet.
 
 The design review gives the findings of both reviews, in the sections Review of candidate c3 and Review of the chosen step circuit.
+
+## The built form
+
+c1h is built into `designs/ldo/ldo.toml` (commit 6f20af6) with six changes, each made after a run that showed a need for it. The figures of this section were made with the study runner on scratch copies of the candidate in the study's scratch space, on the tree of commit 330730b, and the last line of each group names the form that was kept.
+
+- Comparator copy MSP at L = 2 um instead of 0.5 um (review finding H4). With L = 0.5 um, D sat at 429 to 516 mV at rest at the hot corners. A scratch op at IL = 0 and 2.0 V gave D at 17 and 24 mV at ff_hot and fs_hot with L = 1 um, 45 and 93 mV with L = 0.7 um, and 186 and 313 mV with PDT at 20 fingers instead of a longer copy. The first release at tt, 1.6 V and 50 pF then rose 296, 230 and 185 mV, against 132 mV with c1h's copy. L = 0.7 um was built first, but a single-edge scratch deck on the schematic at tt showed a limit cycle through MPD at 5 mA after a load step from 1.8 V up with 300 pF (850 mV peak to peak at 2.0 V), because at 5 mA the copy sat near its threshold, and on the first extraction of that form the step bench took 408 to 1,393 s a train at 2.0 V and 300 pF, against 58 to 193 s at 1.6 V. Fewer MPD fingers, a smaller M5, a second RZ segment and a diode from P to VOUT left the cycle in place; PDT at 24 fingers and a copy with L = 2 um both removed it (0.1 to 1.2 mV peak to peak at tt over 1.6 to 2.0 V and 50 and 300 pF). The copy with L = 2 um was kept, because it costs no area.
+- PDT as 6 fingers of 2/4 um instead of 12 of 1/4 um, the same W/L in half the width.
+- The floor clamp at 8 units instead of 4 (finding H5). With a 10 ns ceiling on the time step, at 1.6 V and 50 pF, the worst re-step dip fell from 776 to 744 mV at tt and from 746 to 701 mV at fs_hot. A weaker MPD (L = 2 um) made the re-steps deeper (830 and 772 mV). The floor still lies well below P at rest, so the re-steps stay deep (see the figures below).
+- C_G at 3 units (7.5 pF) instead of 4, for area. The voltage loop at fs_hot, IL = 0 and 300 pF, its least margin, had 72.7 degrees with 4 units, 65.0 with 3 and 46.4 with 2.
+- The error amplifier's input pair in 1/2 um fingers (8 um2 a side instead of 2) and its three mirrors in 2/4 um fingers, because a first build missed the vout_mc row: on its extraction VOUT spread with a standard deviation of 29 mV over 30 samples at tt, 1.6 V and IL = 0, and sample 26 read 1.1249 V (a sign-off run on the work tree before commit 6f20af6). On the schematic over 30 samples at that point the deviation was 27.8 mV with the first amplifier, 18.5 mV with the larger pair and 17.1 mV with the larger mirrors too (`signoff sim` with `--samples 30`).
+- Five rows in place of eight, so that the bounding box comes to 11,735 um2.
+
+RZ was also tried at 2, 3 and 4 segments. It raised the current-loop margin at IL = 0 and 300 pF from 26 to 47 degrees to 41 to 55, 52 to 65 and 62 to 70 degrees over the five corners, but at 5 mA it fell to -20, -39 and -47 degrees at tt and 300 pF, so RZ stays at one segment.
+
+Figures of the built form on the schematic, with the study runner on a copy of `designs/ldo/ldo.toml` of commit 6f20af6:
+
+| Figure | Built form |
+|---|---|
+| drop_r1 / rise_f1, tt, 1.6 V, 50 pF | 396 / 319 mV |
+| drop_r1 / rise_f1, tt, 1.6 V, 300 pF | 280 / 294 mV |
+| drop_r1 / rise_f1, fs_hot, 1.6 V, 50 pF | 476 / 373 mV |
+| drop_r1 / rise_f1, fs_hot, 1.6 V, 300 pF | 357 / 346 mV |
+| drop_raw, the four points above | 552 to 743 mV |
+| Train settled | at none of the four points |
+| vout row points (five corners, 1.6, 1.8 and 2.0 V, 0 to 5 mA) | 60 of 60, 1.200 to 1.206 V; 21 of them read after the dc bench's power-up |
+| Iq at IL = 0, five corners, 1.6 to 2.0 V | 5.81 to 7.68 uA |
+| Current loop, 20 points on each corner's supply, at least 45 degrees | 13; IL = 0 and 300 pF has 26.3 to 41.5 degrees at four corners and IL = 0 at ss_cold prints no crossing (the probe's op) |
+| Current loop at 5 mA, 10 points | 65.5 to 141.0 degrees |
+| Voltage loop, 20 points | 62.6 to 87.7 degrees, none conditional |
+| Turn-on model, undershoot / overshoot ratio to the bench | 0.39 to 0.60 / 0.94 to 1.06 |
+
+The model's overshoot now lies within 6% of the bench, because the copy no longer sits near its threshold. Its undershoot stays low by up to 2.6 times at 300 pF, for the reason given under Turn-on model. The figures of the built form on its extraction at all five corners are in `doc/regulator.md`.
 
 ## Turn-on model
 
