@@ -180,9 +180,12 @@ their figures.
        VSG = 0 carries 6.6 uA into P.
      - The width and length of M5 are chosen so that its leakage fits the
        1 uA line of the mirrors.
-     - The dc bench at fs_hot, IL = 0, gives the total Iq only, and mirror 2
-       is still pfet_01v8. Not built yet: Iq split by branch with an lvt
-       mirror 2 (``open:ldo:lvt_signal_path``).
+     - The dc bench at fs_hot, IL = 0, gives the total Iq only. Built in
+       commit 6f20af6 with an lvt mirror 2 and a rest sink that takes M5's
+       leakage: Iq at fs_hot and IL = 0 is 7.47 to 7.70 uA on the extraction
+       (sign-off run, regulator document, Figures of the second circuit).
+       The split by branch is made only at tt and 1.6 V (its Circuit table),
+       not at fs_hot.
    * - R11
      - CI time on two cores is tight.
      - minor
@@ -385,9 +388,10 @@ at commit 0918ac7.
        1/2 um fingers with a 6-finger one.
      - Study runs, dc at IL = 0, five corners, 1.6 and 2.0 V: every eligible
        candidate holds VOUT at 1.198 to 1.201 V, with Iq of 5.93 to
-       10.97 uA for the chosen c1h (8.67 uA at fs_hot and 1.6 V). Not built
-       yet: the compiled lvt circuit, so ``open:ldo:lvt_signal_path``
-       stays.
+       10.97 uA for the chosen c1h (8.67 uA at fs_hot and 1.6 V). Built in
+       commit 6f20af6 in lvt from VOUT back to P, so
+       ``open:ldo:lvt_signal_path`` is dropped; on its extraction Iq at
+       IL = 0 is 5.83 to 7.70 uA at the five corners (sign-off run).
    * - L2
      - M5 driving VOUT directly either cannot supply the edge or hides
        half_pass_fingers.
