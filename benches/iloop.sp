@@ -8,65 +8,67 @@ xcl vout 0 verdrop_cload cload={cload}
 iload vout 0 {iload}
 
 * Series voltage and shunt current at the break, one of them at a time (appendix A of the thesis)
-.param vinj=0 iinj=0
-vz isense vout dc 0 ac {vinj}
-iz 0 isense dc 0 ac {iinj}
+vz isense vout dc 0 ac 0
+iz 0 isense dc 0 ac 0
 
+* The op comes from source stepping, as in the dc bench. Where it ends on a false point, it is
+* repeated once with Newton steps held to 10 V a node (nodedamping): plain source stepping left
+* a res_xhigh_po segment on the false branch of its body expression, with ladder nodes near
+* 1e10 V, in 35 of the dc bench's 180 ops, but the damped one did not converge at ss_cold on
+* the core's reduced extraction.
 .options noopiter gminsteps=0 rshunt=1e13
+.param vnom=1.2
+.csparam vnom=vnom il={iload}
 
 .control
-* 20 points a decade from 100 Hz to 1 GHz hold the phase near each crossing within a degree
-alterparam vinj=1
-alterparam iinj=0
-reset
-ac dec 20 100 1g
-let tv = -v(vout) / v(isense)
-set vplot = $curplot
-alterparam vinj=0
-alterparam iinj=1
-reset
-ac dec 20 100 1g
-let ti = i(vz) / (1 - i(vz))
-let tv = {$vplot}.tv
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-
-* margin at the last falling 0 dB crossing, folded into -180 to 180 degrees
-meas ac dc_gain_db find tdb at=100
-meas ac ugf_hz when tdb=0 fall=last
-meas ac ph_ugf find tph at=ugf_hz
-let pm = 180 + ph_ugf
-let pm_deg = pm - 360 * floor((pm + 180) / 360)
-echo "pm_deg = $&pm_deg"
-
-* every -180 degree crossing of the unwrapped phase, with the loop gain there
-let n = length(tph)
-let k = 1
-let count = 0
-let gm_db = 1000
-let conditional = 0
-while k < n
-  let a = tph[k - 1] + 180
-  let b = tph[k] + 180
-  let turns_a = floor(a / 360)
-  let turns_b = floor(b / 360)
-  if turns_a ne turns_b
-    let f = frequency[k]
-    let g = tdb[k]
-    let count = count + 1
-    echo "cross180_hz_$&count = $&f"
-    echo "cross180_db_$&count = $&g"
-    let distance = abs(g)
-    let gm_db = distance * (distance lt gm_db) + gm_db * (distance ge gm_db)
-    if (g gt 0) and (real(f) lt real(ugf_hz))
-      let conditional = conditional + 1
-    end
+* An op outside 1.2 V +-5%, with a node beyond 10 V or with current fed back into VIN, is not
+* the regulating point and gives no margin.
+set false_point = 1
+set attempt = 0
+while ($false_point eq 1) and ($attempt lt 2)
+  if $attempt eq 1
+    option nodedamping=1
   end
-  let k = k + 1
+  op
+  set op_plot = $curplot
+  set filetype=ascii
+  write state.raw
+  shell rm -f rails.raw
+  shell python3 $ROOT/verdrop/regulator/rails.py state.raw rails.raw
+  load rails.raw
+  set largest = "$&largest_node_v"
+  setplot $op_plot
+  let op_vout_v = v(vout)
+  let op_iq_ua = (-i(vin) - il) * 1e6
+  let found = (abs(op_vout_v - vnom) gt 0.06) or (op_iq_ua lt 0) or ($largest gt 10)
+  set false_point = "$&found"
+  let next = $attempt + 1
+  set attempt = "$&next"
 end
-echo "crossings_180 = $&count"
-echo "gm_db = $&gm_db"
-echo "conditional = $&conditional"
+echo "op_vout_v = $&op_vout_v"
+echo "op_iq_ua = $&op_iq_ua"
+echo "largest_node_v = $largest"
+echo "op_attempts = $attempt"
+echo "false_point = $false_point"
+
+* Each sweep repeats the same op. 100 points a decade hold the margin within 0.5 degrees of
+* 200 points at the current loop's resonance near its crossing (tt, 1.8 V, 5 mA, 50 pF).
+* verdrop.regulator.loopread reads the written loop gain after the run.
+shell rm -f response.txt false_point.txt
+if $false_point eq 0
+  alter @vz[acmag] = 1
+  ac dec 100 100 1g
+  let tv = -v(vout) / v(isense)
+  set vplot = $curplot
+  alter @vz[acmag] = 0
+  alter @iz[acmag] = 1
+  ac dec 100 100 1g
+  let ti = i(vz) / (1 - i(vz))
+  let tv = {$vplot}.tv
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  wrdata response.txt t
+else
+  shell echo false > false_point.txt
+end
 .endc
 .end

@@ -11,11 +11,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 STUDY = ROOT / "build" / "study"
+LOOP_READER = "python3 -m verdrop.regulator.loopread"
 BENCHES = {
-    "step": ("benches/step.sp", ["undershoot_mv", "overshoot_mv"]),
-    "dc": ("benches/dc.sp", ["vout_v", "iq_ua"]),
-    "iloop": ("benches/iloop.sp", ["pm_deg", "ugf_hz"]),
-    "vloop": ("benches/vloop.sp", ["pm_deg", "ugf_hz"]),
+    "step": ("benches/step.sp", ["undershoot_mv", "overshoot_mv"], None),
+    "dc": ("benches/dc.sp", ["vout_v", "iq_ua"], None),
+    "iloop": ("benches/iloop.sp", ["pm_deg", "ugf_hz"], LOOP_READER),
+    "vloop": ("benches/vloop.sp", ["pm_deg", "ugf_hz"], LOOP_READER),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -32,7 +33,7 @@ def compile_candidate(description):
 
 def config(name, folder, bench, tag):
     """A scratch sign-off configuration with the candidate's schematics and one bench."""
-    deck, may_fail = BENCHES[bench]
+    deck, may_fail, post = BENCHES[bench]
     path = STUDY / f"{name}.{tag}.toml"
     path.write_text("\n".join([
         'include = "signoff/ldo.limits.toml"',
@@ -48,6 +49,7 @@ def config(name, folder, bench, tag):
         "[[bench]]",
         f'name = "{bench}"',
         f'deck = "{deck}"',
+        *([f'post = "{post}"'] if post else []),
         f"may_fail = {may_fail!r}", ""]))
     return path
 
@@ -65,7 +67,15 @@ def run_point(name, folder, bench, corner, points, cpu):
     logs = list((ROOT / "build" / "signoff" / f"{name}.{tag}.sim.{bench}" / "spec" / bench).glob("*/run.log"))
     if len(logs) != 1:
         raise RuntimeError(f"{name} {tag}: expected one run log, found {len(logs)}")
-    return read_figures(logs[0].read_text(errors="replace"))
+    text = logs[0].read_text(errors="replace")
+
+    # the loop benches' reader prints its figures into its own log beside the run's
+    post = logs[0].with_name("post.log")
+    if BENCHES[bench][2]:
+        if not post.is_file():
+            raise RuntimeError(f"{name} {tag}: the reader wrote no {post}")
+        text += "\n" + post.read_text(errors="replace")
+    return read_figures(text)
 
 
 def read_figures(text):

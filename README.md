@@ -18,9 +18,9 @@ The benches load VOUT with `verdrop_cload`, a netlist of MIM units sized for `cl
 
 The regulator is compiled from one placement description, `designs/ldo/ldo.toml`, by `python -m verdrop.compiler`, which writes both the flat netlists (`designs/ldo/verdrop_ldo_core.spice` and `verdrop_ldo.spice`, committed) and the tiled, routed GDS. `verdrop_ldo_core` has the ports VIN, VOUT, VSS, VREF, VSENSE and ISENSE, and `verdrop_ldo` is the core with VSENSE and ISENSE joined to VOUT in metal. The compiler is described in `doc/compiler.md` and the circuit in `doc/regulator.md`.
 
-The regulator is judged by three ngspice benches on its extracted netlist at the five corners of the specification. `benches/dc.sp` starts from the operating point with the load of the row, waits 5 us and reads VOUT and Iq over the next 40 us, and repeats a run whose op is false or still drifting as a power-up, `benches/step.sp` starts from the operating point and drives a train of 0 to 5 mA load edges with re-steps at 100 ns to 5 us after a release, and prints the worst undershoot and overshoot once every checked window has settled, and `benches/startup.sp` ramps VIN from 0 V in 1 us into a resistive load and prints the time until VOUT stays within 1.2 V +-5%. The extracted netlist is the project's own (`make extract`, `scripts/extract.tcl`): Magic's capacitance everywhere and wire resistance on VIN and VOUT only, which sign-off accepts in place of its own and which simulates about three times faster. The benches, their reading rules and their figures are in `doc/regulator.md`.
+The regulator is judged by five ngspice benches on its extracted netlists at the five corners of the specification. `benches/dc.sp` starts from the operating point with the load of the row, waits 5 us and reads VOUT and Iq over the next 40 us, and repeats a run whose op is false or still drifting as a power-up, `benches/step.sp` starts from the operating point and drives a train of 0 to 5 mA load edges with re-steps at 100 ns to 5 us after a release, and prints the worst undershoot and overshoot once every checked window has settled, and `benches/startup.sp` ramps VIN from 0 V in 1 us into a resistive load and prints the time until VOUT stays within 1.2 V +-5%. `benches/vloop.sp` and `benches/iloop.sp` break the voltage loop at VSENSE and the current loop at ISENSE of `verdrop_ldo_core`, inject a series voltage and a shunt current there, and `verdrop/regulator/loopread.py` prints the margin at the last falling 0 dB crossing. The extracted netlist is the project's own (`make extract`, `scripts/extract.tcl`): Magic's capacitance everywhere and wire resistance on VIN and VOUT only, which sign-off accepts in place of its own and which simulates about three times faster. For the core, `verdrop/regulator/netreduce.py` then eliminates the resistor networks' inner nodes exactly, which makes the loop probes' op about four times faster. The benches, their reading rules and their figures are in `doc/regulator.md`.
 
-The next current amplifier is chosen in the load-step study (`doc/step_study.md`). Its candidates are placement descriptions in `designs/ldo/study/`, and `scripts/step_study.py` compiles a candidate and runs the step and dc benches or the quick loop probes `benches/iloop.sp` and `benches/vloop.sp` on its schematic, one `signoff sim` per corner and point, for example `.venv/bin/python scripts/step_study.py designs/ldo/study/c1h_variant.toml --bench step --corner tt --at vdd=1.6 --at cload=50p --model`. With `--model` it prints the turn-on model's first undershoot and overshoot (`verdrop/sizing/stepmodel.py`) beside the bench's. The loop probes are not in sign-off yet.
+The next current amplifier is chosen in the load-step study (`doc/step_study.md`). Its candidates are placement descriptions in `designs/ldo/study/`, and `scripts/step_study.py` compiles a candidate and runs the step and dc benches or the loop probes `benches/iloop.sp` and `benches/vloop.sp` on its schematic, one `signoff sim` per corner and point, for example `.venv/bin/python scripts/step_study.py designs/ldo/study/c1h_variant.toml --bench step --corner tt --at vdd=1.6 --at cload=50p --model`. With `--model` it prints the turn-on model's first undershoot and overshoot (`verdrop/sizing/stepmodel.py`) beside the bench's.
 
 The regulator is sized by `verdrop/sizing/`: the Type III equations of the thesis with sympy, a small-signal model of the folded current amplifier solved by lcapy, and device sweeps of the kit's models at every corner. Each expression is checked against ngspice on a controlled-source netlist, and the first proposal is written to `designs/ldo/sizing.toml` for the compiler. `doc/sizing.md` gives the proposal, its reasons and its figures.
 
@@ -63,3 +63,5 @@ Extraction cannot see a guard ring or a dummy, so `python3 -m verdrop.rules FILE
 | `half_pass_fingers` | `tests/faults/half_pass_fingers.patch` cuts the pass array from 40 to 20 fingers | `spec:vout` (1.6 V and 5 mA at fs_hot) |
 
 Signoff plants each fault in a copy of the project and checks that the named command fails.
+
+Three more patches are written and compile (`tests/test_faults.py`), but have no `[[fault]]` entry yet, because the row each must fail still fails on the clean design (`signoff/pending`): `short_ra` joins node A to VSS and must fail `spec:iloop_pm`, `m5_single_unit` keeps one M5 unit of eight and must fail `spec:undershoot`, and `no_gate_floor` removes the floor clamp and must fail `spec:undershoot` on a re-step after a release.

@@ -62,6 +62,8 @@ Sign-off's own extraction with `parasitics = "rc"` holds 51,329 resistors, 46,31
 
 The own netlist lies within 0.15 mV of sign-off's in VOUT and 1.4 mV in undershoot, at a third to a quarter of the run time. The capacitance, not the wire resistance, is what separates the schematic from both extractions. Note that the VSS pieces are not the only saving: sign-off's netlist also carries about 1,900 resistors on inner nets, while its VIN is merged more coarsely than Magic's `extresist` does it.
 
+The core's netlist, which only the loop probes use, is then reduced by `verdrop/regulator/netreduce.py`. The VIN and VOUT networks carry no capacitance on their inner nodes, because the script clears the pieces' share, so every inner node that no device, capacitor or port touches can be eliminated by star-mesh without changing any dc or ac quantity at the nodes that stay. Nodes with more than 32 neighbours are kept, because the fill of larger stars slowed the op again. The reduction takes the core from 16,141 resistors on 9,884 nodes to 4,172 on 369. At tt, 1.8 V and 5 mA the op gives the same VOUT to seven digits (1.200206 V) and the same VIN current (5.00659 mA) on both netlists, and takes 1.0 s of analysis instead of 4.8 s (scratch decks on the extraction of commit 1bc8a60). `verdrop_ldo` keeps its full networks: with the reduced ones a power-up of the dc bench aborted at one mismatch sample (tt, 1.6 V, IL = 0, sample 20), which the iq_mc row would have lost.
+
 Two habits of Magic 8.3.629 are handled in the script. After `extresist` it keeps a net's whole capacitance on the net's first node and adds the pieces' own share on top, which counted the ground capacitance of VIN twice (352.5 fF instead of 167.3 fF), so the script clears the pieces' share. Where Magic drops a net's first node (`killnode`, seen on unlabelled nets and whenever `extresist threshold` is set), the net loses its coupling capacitance and VOUT came loose from its port, so the script stops. The netlist is not the same byte for byte from one Magic run to the next, because terminal numbers and the order of the capacitors change, while the circuit does not. Inner nets keep Magic's names, so a bench can probe only the ports.
 
 ## Benches
@@ -120,6 +122,20 @@ The dip after an edge bottoms out about 35 ns after the edge starts. The deck ru
 | `peak_v`, `startup_overshoot_mv` | the highest VOUT of the run, and its distance above 1.2 V |
 | `drift_mv`, `ripple_mv`, `stayed` | the change of the mean between the last two spans, the peak to peak over both, and 1 when VOUT has stayed |
 | `largest_node_v`, `attempts`, `false_point` | the node scan and the repeats of a false run, see below |
+
+### vloop and iloop
+
+`benches/vloop.sp` and `benches/iloop.sp` probe the two loops of `verdrop_ldo_core`, whose sense pins are ports. The voltage loop is broken between VOUT and VSENSE with ISENSE on VOUT, and the current loop between VOUT and ISENSE with VSENSE on VOUT, so the other loop stays closed around each break. VOUT carries `verdrop_cload` at `cload` and a dc load of `iload`. Each deck puts a series source and a shunt current source at the break and runs one ac sweep with each (appendix A of the thesis). It writes T = (T_v T_i - 1) / (T_v + T_i + 2) with `wrdata`, from 100 Hz to 1 GHz at 100 points a decade, and `verdrop/regulator/loopread.py` reads it as the bench's `post` script. At tt, 1.8 V, 5 mA and 50 pF the current loop crosses 0 dB on the flank of a resonance near 0.9 MHz, where 10, 20 and 50 points a decade read 84.6, 78.6 and 71.8 degrees against 69.9 degrees at 200 points, and 100 points read 70.5 degrees.
+
+| Figure | Meaning |
+|---|---|
+| `ugf_hz`, `pm_deg` | the last falling 0 dB crossing and the margin there, 180 degrees plus the phase, folded into -180 to 180 degrees; neither is printed where T never falls through 0 dB or the op is false |
+| `dc_gain_db` | the gain at 100 Hz |
+| `crossings_180`, `gm_db`, `gm_hz` | the number of crossings of the phase through -180 degrees (modulo 360, unwrapped from 100 Hz), and the least distance of the gain from 0 dB at one of them, with its frequency |
+| `conditional` | the number of those crossings below `ugf_hz` where the gain is still above 0 dB |
+| `op_vout_v`, `op_iq_ua`, `largest_node_v`, `op_attempts`, `false_point` | the op that both sweeps repeat, see below |
+
+The crossings are interpolated on log frequency between the two points around them. The op comes from source stepping, as in the dc bench, and is judged before the sweeps. An op with VOUT outside 1.2 V +-5%, a node beyond 10 V or current fed back into VIN is false. It is taken once more with `nodedamping`, which holds every Newton step to 10 V a node, and a second false op leaves the run without a margin. In a sweep of the dc bench's 180 ops on the extraction of `verdrop_ldo` with sign-off's settings, source stepping ended false in 35 runs (VOUT from 0.443 to 121 V) and the damped form in none, but on the reduced extraction of the core the damped form did not converge at ss_cold. Neither form is right everywhere, so the damped one is only the second attempt. In the runs below 16 of the 120 ops needed it, and none stayed false.
 
 ### False points
 
@@ -185,6 +201,20 @@ VOUT stays within the window 36.0 us (ff_hot, 300 pF, 5 mA) to 55.7 us (ss_cold,
 | fs_hot | 300 pF | 2.0 V | 492 mV | 790 mV | 369 mV | 369 mV | 357 mV | 6.6 us | 1 |
 
 No train settles: after the first release VOUT stays more than 2 mV from its no-load value for the whole 12 us window at every corner, because after a release only the divider and the sensor draw from CL once MPD has pulled P down, so `undershoot_mv` and `overshoot_mv` are not printed. The first edge from rest dips 282 to 498 mV, against 294 to 592 mV for the first circuit, but a re-step 100 ns to 1 us after a release dips up to 818 mV (fs_hot, 300 pF, 1.6 V), because MPD leaves P far below its rest level (review finding H5). At ss_cold the worst drop is the first edge, and the rise while the load is still rising reaches 623 mV at ss_cold, 2.0 V and 300 pF. The step bench took 2,703 s over its 20 runs and the dc bench 3,236 s over its 180 in this run, against 1,391 and 816 s for the first circuit in the clean-clone run of 5994d56; a run from the op takes 12 to 15 s here, of which ngspice's source stepping takes about 8 s (a scratch deck timed on one core).
+
+### Loop probes
+
+The figures below are from `signoff sim signoff/ldo.toml vloop iloop` on the reduced extraction of the core, on the work tree of commit 1bc8a60 with the benches of this change, at the 12 points of each row. The voltage loop meets its row everywhere, and it crosses at 12 to 20 kHz, below every crossing of the current loop (37 kHz to 2.2 MHz).
+
+| Corner | vloop margin | vloop crossing | iloop margin | iloop crossing | iloop points below 45 degrees |
+|---|---|---|---|---|---|
+| tt | 86.9 to 87.2 | 15.7 to 16.1 kHz | 22.3 to 70.5 | 117 to 969 kHz | 0 and 20 uA at 300 pF (25.5, 22.3), 20 uA at 50 pF (40.2) |
+| ss_cold | 85.5 to 86.1 | 12.2 to 12.8 kHz | -2.4 to 100.5 | 37 to 948 kHz | 0 and 20 uA at 300 pF (25.6, -2.4), 2 mA at 300 pF (42.5), 20 uA at 50 pF (24.8); no crossing at 0.2 and 1 mA |
+| ff_hot | 82.4 to 84.3 | 19.2 to 20.1 kHz | 25.8 to 111.4 | 84 to 311 kHz | 0 at 300 pF (25.8) |
+| sf_cold | 87.2 to 87.5 | 12.5 to 12.7 kHz | -17.8 to 93.5 | 105 to 2,153 kHz | 0 and 20 uA at 300 pF (30.4, -17.8) |
+| fs_hot | 62.8 to 77.3 | 17.0 to 19.3 kHz | 42.0 to 101.0 | 41 to 92 kHz | 0 at 300 pF (42.0) |
+
+No voltage loop is conditional. The current loop is conditional (`conditional` = 1) at IL = 0 with 300 pF at every corner, at 20 uA with 300 pF at every corner, and at IL = 0 with 50 pF at tt, ss_cold, ff_hot and sf_cold. Its gain at 100 Hz is -42 to -46 dB away from ss_cold, because the closed voltage loop holds VOUT there, and rises to cross 0 dB upward before it falls. At ss_cold, 0.2 and 1 mA the op regulates (VOUT 1.20008 V, Iq 5.8 uA), but the current loop's gain is -139 dB (1 mA) and -15 dB (0.2 mA) at 100 Hz and never reaches 0 dB, so the sensor path carries no signal at that op. This was not analysed further. The negative margins at 20 uA and 300 pF at the cold corners are consistent with the light-load ripple of up to 12.4 mV of a power-up at ss_cold (see Known problems).
 
 ## Figures of the first circuit
 
@@ -352,7 +382,7 @@ This fits the 50 minutes only under those two conditions. A faulted train that r
 These are the open results of the benches and checks above for the second circuit. The first circuit's limit cycle at 5 mA and its second point at fs_hot, 1.6 V and 5 mA on the schematic are gone: the small kick at 5 mA now settles (0.011 mV peak to peak 7 to 11 us after it) and the op at fs_hot, 1.6 V and 5 mA regulates at 1.2062 V (`tests/test_regulator.py` on the work tree of commit 6f20af6), so both cases left `tests/misses.md`.
 
 - No step train settles, and a re-step 100 ns to 1 us after a release dips up to 818 mV, because MPD pulls P far below its rest level and the floor clamp holds it only near FL less a standard threshold (review finding H5). The step rows and the two step faults stay open.
-- The current loop has 26 to 42 degrees at IL = 0 and 300 pF at four corners on the schematic, and its probe's op at ss_cold and IL = 0 lands where the loop gain has no crossing (`doc/step_study.md`). A second RZ segment mended IL = 0 and broke 5 mA on the schematic of an earlier form, so the compensation must follow the load.
+- On the extraction the current loop has 25.5 to 42.0 degrees at IL = 0 and 300 pF at every corner, negative margins at 20 uA and 300 pF at sf_cold and ss_cold, and no crossing at ss_cold at 0.2 and 1 mA (see Loop probes), so the iloop_pm row and the short_ra fault stay open. A second RZ segment mended IL = 0 and broke 5 mA on the schematic of an earlier form, so the compensation must follow the load.
 - At ss_cold and 2.0 V a power-up at light load keeps a ripple of up to 9.7 mV peak to peak in the read window (1 mA in the run above; 12.4 mV at 0.1 mA in an earlier run of the same circuit), a limit cycle of the current loop at light load and cold. VOUT stays inside the window.
 - The op of the extraction is fragile. In the whole sign-off run 24 of the 180 dc runs fell back to a power-up, and with the committed dc bench the transient aborts within picoseconds of its op at 2 of the 120 mismatch runs, which voids them (see Operating point). The vout_mc row therefore stays open, although every value printed lies inside its bounds.
 - The reviewer of c1h found a second dc point at the cold corners at 5 mA with P at VIN (H7). Ops from five initial guesses with `.nodeset` on an earlier form of the build (the comparator copy at 0.7 um and the smaller error amplifier) gave only the regulating point at ss_cold and sf_cold, 1.6 and 2.0 V, but the same guesses also gave only that point on c1h, so they do not show that the second point is gone, and the built form was not tried.
