@@ -8,8 +8,15 @@ xcl vout 0 verdrop_cload cload={cload}
 iload vout 0 {iload}
 
 * Series voltage and shunt current at the break, one of them at a time (appendix A of the thesis)
-vz vsense vout dc 0 ac 0
-iz 0 vsense dc 0 ac 0
+.param vinj=0 iinj=0
+vz vsense vout dc 0 ac {vinj}
+iz 0 vsense dc 0 ac {iinj}
+
+* The op of each sweep, read back from it: the ac value of a product with a unit ac source is
+* the other factor's op value. These nodes load nothing.
+vunit unit 0 dc 0 ac 1
+bopv sweep_vout 0 v = v(vout) * v(unit)
+bopi sweep_iin 0 v = -i(vin) * v(unit)
 
 * The op comes from source stepping, as in the dc bench. Where it ends on a false point, it is
 * repeated once with Newton steps held to 10 V a node (nodedamping): plain source stepping left
@@ -25,8 +32,11 @@ iz 0 vsense dc 0 ac 0
 * the regulating point and gives no margin.
 set false_point = 1
 set attempt = 0
+set damped = 0
 while ($false_point eq 1) and ($attempt lt 2)
   if $attempt eq 1
+    set damped = 1
+    reset
     option nodedamping=1
   end
   op
@@ -45,29 +55,55 @@ while ($false_point eq 1) and ($attempt lt 2)
   let next = $attempt + 1
   set attempt = "$&next"
 end
-echo "op_vout_v = $&op_vout_v"
-echo "op_iq_ua = $&op_iq_ua"
+set op_v = "$&op_vout_v"
+set op_i = "$&op_iq_ua"
+echo "op_vout_v = $op_v"
+echo "op_iq_ua = $op_i"
 echo "largest_node_v = $largest"
 echo "op_attempts = $attempt"
-echo "false_point = $false_point"
 
-* Each sweep repeats the same op. 100 points a decade hold the margin within 0.5 degrees of
-* 200 points at the current loop's resonance near its crossing (tt, 1.8 V, 5 mA, 50 pF).
-* verdrop.regulator.loopread reads the written loop gain after the run.
+* Each sweep starts from a reset, because an ac analysis that follows another analysis takes
+* its op from that state and ended on another point (ss_cold, 1 mA). A sweep whose op is not the
+* one judged above, by more than
+* 10 uV in VOUT or 10 nA in Iq, leaves the run without a margin. 100 points a decade hold the margin within
+* 0.5 degrees of 200 points at the current loop's resonance near its crossing (tt, 1.8 V, 5 mA,
+* 50 pF). verdrop.regulator.loopread reads the written loop gain after the run.
 shell rm -f response.txt false_point.txt
 if $false_point eq 0
-  alter @vz[acmag] = 1
+  alterparam vinj=1
+  alterparam iinj=0
+  reset
+  if $damped eq 1
+    option nodedamping=1
+  end
   ac dec 100 100 1g
   let tv = -v(vout) / v(vsense)
+  let moved_v = abs(real(v(sweep_vout)[0]) - {$op_plot}.op_vout_v)
+  let moved_i = abs(real(v(sweep_iin)[0]) * 1e6 - il * 1e6 - {$op_plot}.op_iq_ua)
   set vplot = $curplot
-  alter @vz[acmag] = 0
-  alter @iz[acmag] = 1
+  alterparam vinj=0
+  alterparam iinj=1
+  reset
+  if $damped eq 1
+    option nodedamping=1
+  end
   ac dec 100 100 1g
   let ti = i(vz) / (1 - i(vz))
   let tv = {$vplot}.tv
   let t = (tv * ti - 1) / (tv + ti + 2)
-  wrdata response.txt t
-else
+  let moved_v = max({$vplot}.moved_v, abs(real(v(sweep_vout)[0]) - {$op_plot}.op_vout_v))
+  let moved_i = max({$vplot}.moved_i, abs(real(v(sweep_iin)[0]) * 1e6 - il * 1e6 - {$op_plot}.op_iq_ua))
+  let sweep_mv = moved_v * 1e3
+  echo "sweep_op_moved_mv = $&sweep_mv"
+  echo "sweep_op_moved_ua = $&moved_i"
+  let elsewhere = (moved_v gt 1e-5) or (moved_i gt 0.01)
+  set false_point = "$&elsewhere"
+  if $false_point eq 0
+    wrdata response.txt t
+  end
+end
+echo "false_point = $false_point"
+if $false_point eq 1
   shell echo false > false_point.txt
 end
 .endc
