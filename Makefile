@@ -38,11 +38,9 @@ layouts: $(STAMP)
 	$(PYTHON) -m verdrop.build --gds $(GDS_DIR) --spice $(SPICE_DIR)
 	$(PYTHON) -m verdrop.compiler designs/ldo/ldo.toml --spice $(LDO_DIR) --gds $(GDS_DIR)
 
-# extract the regulator with capacitance everywhere and wire resistance on VIN and VOUT only.
-# The core's resistor networks then lose their inner nodes, which leaves every dc and ac figure
-# unchanged and makes the loop probes' ops about four times faster. The dc, step and start-up
-# benches keep the full networks of verdrop_ldo, because with the reduced ones a power-up of
-# one mismatch sample aborted (tt, 1.6 V, IL = 0, sample 20).
+# extract the regulator with capacitance everywhere and wire resistance on VIN and VOUT only,
+# then eliminate the resistor networks' inner nodes, which leaves every dc and ac figure
+# unchanged and makes an op about four times faster
 extract: layouts
 	@mkdir -p $(PEX_DIR)
 	@for cell in $(PEX_CELLS); do \
@@ -52,8 +50,8 @@ extract: layouts
 		magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract.tcl </dev/null >$(PEX_DIR)/$$cell.log 2>&1 \
 			|| { tail -n 20 $(PEX_DIR)/$$cell.log; exit 1; }; \
 		grep '^extract:' $(PEX_DIR)/$$cell.log; \
+		$(PYTHON) -m verdrop.regulator.netreduce $(PEX_DIR)/$$cell.spice || exit 1; \
 	done
-	$(PYTHON) -m verdrop.regulator.netreduce $(PEX_DIR)/verdrop_ldo_core.spice
 
 # sweep the device fingers at every corner and write the sizing file
 sizing: $(STAMP)

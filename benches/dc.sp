@@ -18,8 +18,10 @@ bload load 0 i = {iload} * min(1, max(0, v(load)) / 0.3)
 * raises every source from zero as a slow power-up would. At zero sources some nodes float and
 * an iterate overflowed the resistor's body expression, an ngspice error, in one mismatch
 * sample. A shunt of 10 TOhm from every node to ground gives them a path, and its 7,500 nodes
-* draw about 1.5 nA in all.
-.options noopiter gminsteps=0 rshunt=1e13
+* draw about 1.5 nA in all. Newton steps are held to 10 V a node (nodedamping), because with plain
+* source stepping 24 of the 180 runs of the rows fell back to a power-up, and two transients
+* from false ops aborted within picoseconds.
+.options noopiter gminsteps=0 rshunt=1e13 nodedamping=1
 
 * From the op, wait a quiet 5 us, then read the point over the last 20 us and take it as
 * settled only if the mean of VOUT moved by at most 1 mV from the 20 us before. VOUT is the
