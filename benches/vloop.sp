@@ -19,7 +19,7 @@ bopv sweep_vout 0 v = v(vout) * v(unit)
 bopi sweep_iin 0 v = -i(vin) * v(unit)
 
 * The op comes from source stepping, as in the dc bench. Where it ends on a false point, it is
-* repeated once with Newton steps held to 10 V a node (nodedamping): plain source stepping left
+* repeated once from there with Newton steps held to 10 V a node (nodedamping): plain source stepping left
 * a res_xhigh_po segment on the false branch of its body expression, with ladder nodes near
 * 1e10 V, in 35 of the dc bench's 180 ops, but the damped one did not converge at ss_cold on
 * the core's reduced extraction.
@@ -36,7 +36,6 @@ set damped = 0
 while ($false_point eq 1) and ($attempt lt 2)
   if $attempt eq 1
     set damped = 1
-    reset
     option nodedamping=1
   end
   op
@@ -62,30 +61,35 @@ echo "op_iq_ua = $op_i"
 echo "largest_node_v = $largest"
 echo "op_attempts = $attempt"
 
-* Each sweep starts from a reset, because an ac analysis that follows another analysis takes
-* its op from that state and ended on another point (ss_cold, 1 mA). A sweep whose op is not the
+* After a first op that holds, each sweep starts from a reset, because an ac analysis that
+* follows another analysis takes its op from that state and ended on another point (ss_cold,
+* 1 mA). The damped op, which starts from the false one, did not converge from a reset at
+* ss_cold, so after it the sweeps go on from its state instead. A sweep whose op is not the
 * one judged above, by more than
 * 10 uV in VOUT or 10 nA in Iq, leaves the run without a margin. 100 points a decade hold the margin within
 * 0.5 degrees of 200 points at the current loop's resonance near its crossing (tt, 1.8 V, 5 mA,
 * 50 pF). verdrop.regulator.loopread reads the written loop gain after the run.
 shell rm -f response.txt false_point.txt
 if $false_point eq 0
-  alterparam vinj=1
-  alterparam iinj=0
-  reset
-  if $damped eq 1
-    option nodedamping=1
+  if $damped eq 0
+    alterparam vinj=1
+    alterparam iinj=0
+    reset
+  else
+    alter @vz[acmag] = 1
   end
   ac dec 100 100 1g
   let tv = -v(vout) / v(vsense)
   let moved_v = abs(real(v(sweep_vout)[0]) - {$op_plot}.op_vout_v)
   let moved_i = abs(real(v(sweep_iin)[0]) * 1e6 - il * 1e6 - {$op_plot}.op_iq_ua)
   set vplot = $curplot
-  alterparam vinj=0
-  alterparam iinj=1
-  reset
-  if $damped eq 1
-    option nodedamping=1
+  if $damped eq 0
+    alterparam vinj=0
+    alterparam iinj=1
+    reset
+  else
+    alter @vz[acmag] = 0
+    alter @iz[acmag] = 1
   end
   ac dec 100 100 1g
   let ti = i(vz) / (1 - i(vz))

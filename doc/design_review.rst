@@ -52,9 +52,11 @@ their figures.
        architecture, section Topology).
      - Sizing code:
        ``tests/test_sizing_folded.py::test_r1_parallel_form_never_reaches_unity_and_nested_form_does``
-       (controlled-source ``.ac`` of T_v in both forms at tt). Not built yet:
-       vloop at tt, IL 0 and 5 mA, both CL, for at least 40 dB of DC gain and
-       a printed ``pm_deg``, and dc at tt for VOUT within a few mV of 1.2 V.
+       (controlled-source ``.ac`` of T_v in both forms at tt). In
+       the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), the voltage loop has 43.9 dB at 100 Hz and 86.9 to 87.2
+       degrees at tt at all 12 points, and 41.7 to 45.6 dB and 62.8 to 87.5
+       degrees at all 60 points of the five corners. The dc bench holds VOUT
+       within 1.1950 to 1.2057 V at every corner (doc/regulator.md).
    * - R2
      - The current-loop gain does not follow the load, because M5 only
        charges a gate and the mirror bias is the same at every load.
@@ -71,8 +73,10 @@ their figures.
      - Sizing code: ``tests/test_sizing_review.py::test_r2_current_loop_margin``
        (both points, five corners, mirror poles in the netlist) and
        ``tests/test_sizing_review.py::test_r9_undershoot_and_g1_turn_on``
-       (turn-on). Not built yet: iloop on the schematic at tt, ss_cold and
-       ff_hot at both points.
+       (turn-on). In the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), the current loop has 25.5 (tt), 25.6 (ss_cold)
+       and 25.8 degrees (ff_hot) at IL = 0 and 300 pF, and 70.5, 46.8 and
+       111.4 degrees at 5 mA and 50 pF. The finding stands at light load and
+       stays under ``ldo:spec:iloop_pm``.
    * - R3
      - The loop probes cannot be placed in the extracted cell.
      - blocker
@@ -85,9 +89,9 @@ their figures.
      - ``tests/test_compiler.py::test_top_joins_sense_pins_to_vout_by_metal``
        (the compiled core keeps VSENSE, ISENSE and VOUT on three nets, and
        ``verdrop_ldo`` joins them in met3 and met4), with drc, lvs and pex of
-       both cells in ``signoff run``. Not built yet: vloop and iloop on the
-       extracted core (no ``--schematic``), printing ``pm_deg`` at all five
-       corners.
+       both cells in ``signoff run``. The vloop and iloop benches of
+       ``signoff/ldo.toml`` run on the extracted core at all five corners. In
+       the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), vloop and iloop print ``pm_deg`` at all 60 points each.
    * - R4
      - A probe at node A measures both loops.
      - major
@@ -98,9 +102,15 @@ their figures.
        that no other loop uses (the architecture, section Loops and probes).
      - Sizing code: ``tests/test_sizing_folded.py::test_r4_node_a_break_sees_both_loops``
        and ``tests/test_sizing_folded.py::test_r4_isense_break_returns_the_current_loop``.
-       Not built yet: iloop at the ISENSE break, whose unity-gain ratio to the
-       model must lie within 0.5 to 2 and its margin within 15 degrees at
-       every corner.
+       The iloop bench breaks at ISENSE. The table of predicted against probed
+       figures (``python -m verdrop.regulator.factors``, printed by
+       ``.ci/run``) lists every corner. On the schematic the current loop's
+       ratio lies within 0.93 to 1.32 and its margin within 9.6 degrees at
+       all five corners, and on the extraction within 1.09 to 1.40 and 11.4
+       degrees at ff_hot and fs_hot. At tt, ss_cold and sf_cold the
+       extracted loop crosses on a resonance near 0.9 MHz that the model
+       does not contain, so those rows are printed and not judged and stay
+       under ``open:sizing:prediction`` (doc/sizing.md).
    * - R5
      - Halving the pass fingers is not caught.
      - blocker
@@ -278,9 +288,13 @@ the last column until that part is built.
        and ``tests/test_sizing_folded.py::test_s3_margin_as_read_is_a_turn_high_with_the_outer_loop_closed``.
        The second shows that the phase unwrapped from DC carries one extra
        turn at IL 0 and 300 pF, so a margin read as it stands is 360 degrees
-       high and must be folded into -180 to 180 degrees. Not built yet: the
-       iloop bench. Stays under ``ldo:spec:iloop_pm`` and
-       ``open:sizing:prediction``.
+       high and must be folded into -180 to 180 degrees. The
+       benches follow the rule through ``verdrop/regulator/loopread.py``,
+       held on stand-ins with a rising and a falling crossing and with two
+       falling crossings (``tests/test_loop_benches.py``). In the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), the
+       current loop's gain at 100 Hz is -42 to -46 dB at every corner and
+       rises through 0 dB before its falling crossing, as the case says.
+       Stays under ``ldo:spec:iloop_pm`` and ``open:sizing:prediction``.
 
 Review of the gate floor
 ------------------------
@@ -318,9 +332,11 @@ floor, its bench and the step train are not built in this project yet.
      - IA0 of about 0.8 uA, above the rest current of the sensor, so the
        turn-on ceiling F1 F2 (IA0 - I_TH,A) is near 50 uA. The quiescent
        budget becomes 8.3 uA nominal and 9.35 uA at the low resistor corner.
-     - Not built yet: the sizing code prints F1 F2 (IA0 - I_TH,A) and the
-       dead band at every corner. Then iloop at IL = 0 with a crossing, and
-       the step train at ss_cold and sf_cold, 1.6 V and 50 pF.
+     - In the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), the current loop has a crossing at IL = 0 at every corner,
+       with 25.5 to 42.0 degrees at 300 pF and 63.7 to 91.6 degrees at
+       50 pF, so it has gain at rest. Not built yet: the sizing code's print
+       of F1 F2 (IA0 - I_TH,A) for the built circuit, and a step train that
+       settles at ss_cold and sf_cold, 1.6 V and 50 pF.
    * - G2
      - The charge worked for S1 left out the turn-on time.
      - minor
@@ -334,7 +350,7 @@ floor, its bench and the step train are not built in this project yet.
        (``tests/test_bench_statements.py``, a residue of 1.9 and 2.1 mV and a
        train that rings to its end). Not built yet: the edge from the floor
        in the sizing code, with the same integral, held against the step
-       bench.
+       bench. The loop probes do not bear on this case.
    * - G3
      - The step paragraph could not be followed for the releases before the
        re-steps, and did not say where an undershoot is measured from.
@@ -351,9 +367,11 @@ floor, its bench and the step train are not built in this project yet.
        planted fault no_gate_floor must fail ``spec:undershoot``.
      - ``benches/step.sp`` holds the edge table and the settling rule, and
        ``tests/test_bench_statements.py`` holds the measurement from the dc
-       value before each edge. Not built yet: the no_gate_floor fault, which
-       needs a step row that passes on the clean design. Stays under
-       ``ldo:spec:undershoot`` and ``open:ldo:fault/no_gate_floor``.
+       value before each edge. ``tests/faults/no_gate_floor.patch``
+       removes the floor clamp and compiles (``tests/test_faults.py``), but
+       it has no ``[[fault]]`` entry, because it needs a step row that passes
+       on the clean design. The loop probes do not bear on this case. Stays
+       under ``ldo:spec:undershoot`` and ``open:ldo:fault/no_gate_floor``.
 
 Review of the load-step study
 -----------------------------

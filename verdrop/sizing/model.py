@@ -41,6 +41,11 @@ class Proposal:
     bias_current: float = 1.0e-6
     floor_reference: float = 0.5e-6
 
+    # fixed sink of P beside MS3, in nlong fingers, and IA0 split over plong fingers
+    rest_sink: float = 0.0
+    rest_sink_fingers: int = 0
+    ia0_fingers: int = 1
+
     def at(self, **changes):
         return replace(self, **changes)
 
@@ -92,8 +97,10 @@ def chain(op, proposal, corner, sensor_current):
 
 def rest_point(op, proposal, corner):
     """The sensor current at which M5 supplies exactly the pull-down MS3 sinks from P."""
+    rest_sink = proposal.rest_sink / resistor_factor(corner)
+
     def excess(current):
-        return chain(op, proposal, corner, current)["m5_net"] - proposal.pulldown_ratio * current
+        return chain(op, proposal, corner, current)["m5_net"] - proposal.pulldown_ratio * current - rest_sink
 
     low, high = 0.0, chain(op, proposal, corner, 0.0)["ia0"]
 
@@ -116,6 +123,7 @@ def rest_point(op, proposal, corner):
     point = chain(op, proposal, corner, current)
     point["sensor"] = current
     point["ms3"] = proposal.pulldown_ratio * current
+    point["rest_sink"] = rest_sink
     return point
 
 
@@ -155,7 +163,10 @@ def small_signal(op, proposal, corner, load, cload):
     finger = pass_point(op, proposal, corner, load, rest)
     ea = ea_values(op, proposal, corner)
     n = proposal.pass_fingers
-    ia0_source = op["plong"].at_current(rest["ia0"])
+    ia0_source = op["plong"].at_current(rest["ia0"] / proposal.ia0_fingers)
+    sink = {"gds": 0.0, "cgd": 0.0}
+    if proposal.rest_sink_fingers:
+        sink = op["nlong"].at_current(rest["rest_sink"] / proposal.rest_sink_fingers)
     ra_cap = RESISTOR_F_PER_OHM * rest["ra"] / 2
     rb_cap = RESISTOR_F_PER_OHM * rest["rb"] / 2
     ms1_total = proposal.ms1_fingers * ms1["gm"]
@@ -163,15 +174,17 @@ def small_signal(op, proposal, corner, load, cload):
         "CL": cload, "gload": 0.0, "Rdiv": proposal.rdiv * factor, "beta": proposal.beta,
         "gmN": n * finger["gm"], "gmbN": n * finger["gmbs"], "gdsN": n * finger["gds"],
         "CgsN": n * finger["cgs"], "CgdN": n * finger["cgd"],
-        "Cp": WIRING_F["p"] + proposal.cp_added + 2 * proposal.f2 * m4["cgd"],
-        "gP": 2 * proposal.f2 * m4["gds"] + proposal.pulldown_ratio * proposal.ms1_fingers * ms1["gds"],
+        "Cp": WIRING_F["p"] + proposal.cp_added + 2 * proposal.f2 * m4["cgd"]
+        + proposal.rest_sink_fingers * sink["cgd"],
+        "gP": 2 * proposal.f2 * m4["gds"] + proposal.pulldown_ratio * proposal.ms1_fingers * ms1["gds"]
+        + proposal.rest_sink_fingers * sink["gds"],
         "Rz": proposal.rz, "Cz": proposal.cz,
         "gm5": 2 * proposal.f2 * m4["gm"], "Cgd5": 2 * proposal.f2 * m4["cgd"],
         "gB": 1.0 / rest["rb"] + 2 * m4["gds"] + 2 * proposal.f1 * m2["gds"], "gm4": 2 * m4["gm"],
         "CB": 2 * (1 + proposal.f2) * m4["cgg"] + WIRING_F["b"] + rb_cap,
         "gm3": 2 * proposal.f1 * m2["gm"],
         "gA": 1.0 / rest["ra"] + 2 * m2["gds"],
-        "gAdrv": proposal.ms1_fingers * ms1["gds"] + ia0_source["gds"],
+        "gAdrv": proposal.ms1_fingers * ms1["gds"] + proposal.ia0_fingers * ia0_source["gds"],
         "gm2": 2 * m2["gm"],
         "CA": 2 * (1 + proposal.f1) * m2["cgg"] + WIRING_F["a"] + ra_cap,
         "gms": proposal.sensor_fingers * sensor["gm"], "gdss": proposal.sensor_fingers * sensor["gds"],

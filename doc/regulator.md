@@ -62,7 +62,7 @@ Sign-off's own extraction with `parasitics = "rc"` holds 51,329 resistors, 46,31
 
 The own netlist lies within 0.15 mV of sign-off's in VOUT and 1.4 mV in undershoot, at a third to a quarter of the run time. The capacitance, not the wire resistance, is what separates the schematic from both extractions. Note that the VSS pieces are not the only saving: sign-off's netlist also carries about 1,900 resistors on inner nets, while its VIN is merged more coarsely than Magic's `extresist` does it.
 
-The core's netlist, which only the loop probes use, is then reduced by `verdrop/regulator/netreduce.py`. The VIN and VOUT networks carry no capacitance on their inner nodes, because the script clears the pieces' share, so every inner node that no device, capacitor or port touches can be eliminated by star-mesh without changing any dc or ac quantity at the nodes that stay. Nodes with more than 32 neighbours are kept, because the fill of larger stars slowed the op again. The reduction takes the core from 16,141 resistors on 9,884 nodes to 4,172 on 369. At tt, 1.8 V and 5 mA the op gives the same VOUT to seven digits (1.200206 V) and the same VIN current (5.00659 mA) on both netlists, and takes 1.0 s of analysis instead of 4.8 s (scratch decks on the extraction of commit 1bc8a60). `verdrop_ldo` keeps its full networks: with the reduced ones a power-up of the dc bench aborted at one mismatch sample (tt, 1.6 V, IL = 0, sample 20), which the iq_mc row would have lost.
+Both netlists are then reduced by `verdrop/regulator/netreduce.py`. The VIN and VOUT networks carry no capacitance on their inner nodes, because the script clears the pieces' share, so every inner node that no device, capacitor or port touches can be eliminated by star-mesh without changing any dc or ac quantity at the nodes that stay. Nodes with more than 32 neighbours are kept, because the fill of larger stars slowed the op again. The reduction takes the core from 16,141 resistors on 9,884 nodes to 4,172 on 369, and `verdrop_ldo` from 16,968 on 10,402 to 4,382 on 389. At tt, 1.8 V and 5 mA the op of the core gives the same VOUT to seven digits (1.200206 V) and the same VIN current (5.00659 mA) on both forms, and takes 1.0 s of analysis instead of 4.8 s (scratch decks on the extraction of commit 1bc8a60). The step train on the reduced `verdrop_ldo` (`signoff sim` of a scratch copy of `signoff/ldo.toml` on the work tree of commit 2bbbbae) printed every first edge within 1 mV of the full netlist's in the clean-clone run of that commit at 18 of its 20 runs, and took 1,034 s in all on six busy cores against 2,363 s on two. At ss_cold and 2.0 V the first drop differed by 4 and 87 mV (300 and 50 pF), because that edge starts from the light-load limit cycle (see Known problems), whose phase follows any small numerical difference.
 
 Two habits of Magic 8.3.629 are handled in the script. After `extresist` it keeps a net's whole capacitance on the net's first node and adds the pieces' own share on top, which counted the ground capacitance of VIN twice (352.5 fF instead of 167.3 fF), so the script clears the pieces' share. Where Magic drops a net's first node (`killnode`, seen on unlabelled nets and whenever `extresist threshold` is set), the net loses its coupling capacitance and VOUT came loose from its port, so the script stops. The netlist is not the same byte for byte from one Magic run to the next, because terminal numbers and the order of the capacitors change, while the circuit does not. Inner nets keep Magic's names, so a bench can probe only the ports.
 
@@ -76,7 +76,9 @@ An op of the full netlist is fragile, for two reasons. The voltage term of the r
 
 Source stepping still ended on a false or an unstable point in 2 of the 180 dc runs on one extraction (tt, 2.0 V, 5 mA, sample 1, and ss_cold, 2.0 V, 5 mA, where VOUT started at 0.728 V and climbed), and in 1 of 180 with a 1 POhm shunt, which aborted the transient. ngspice takes the op again for every transient, from the state the last analysis left, and which point it finds changes with the shunt, the tolerances and the order of the extracted netlist, so no setting was found that is right everywhere. The dc bench therefore repeats a run whose op is false, or whose mean still drifts by more than 1 mV, as a power-up from a 1 us VIN ramp (`alterparam powerup=1` and `reset`), read over the same two spans up to 200 us. It prints `op_false_point` and `op_drift_mv` for the op it gave up on, and `powerup` = 1. A false or drifting op can therefore only fail a row or cost a power-up. A stable second point is read as it is: the stand-in `tests/cases/dc_two_points.spice`, which holds a stable point at 0.852 V beside the one at 1.2 V, shows that an op on the low point prints `vout_v` = 0.852 V, which fails the vout row. A stable second point inside the window could pass a row that the power-up's point fails, and only a comparison with the power-up shows that none does, so the op has been held against the power-up at every run of the rows (see Operating point against power-up). The step bench has no such fallback, and its op held at every one of its 20 runs on both extractions that were swept. A transient from an op on the false branch can abort before anything is scanned, which voids the run. That was seen at one mismatch sample (tt, 2.0 V, 5 mA, sample 5) on two extractions of the first circuit with the 1 POhm shunt, and on the extractions of the second circuit it became common: with the former deck, 13 of the 30 samples at tt, 1.6 V and 5 mA aborted on the extraction of an uncommitted form with the comparator copy at L = 0.7 um, and 1 of 30 on the extraction of commit 6f20af6 (`signoff sim` of the former deck with `--corner tt --at vdd=1.6 --at iload=5e-3 --samples 30`).
 
-Two ways to keep such runs from being voided were tried on the extraction of commit 6f20af6 over the 60 mismatch runs at tt and 1.6 V, and neither was kept. Scanning ngspice's `op` before the read, and sending a false op to the power-up, left sample 11 at 5 mA voided: its `op` ended at VOUT = 1.196 V, while the transient's own op, taken afresh after a `reset`, ended at 1.280 V and the transient aborted. Scanning the op of a 1 ps transient instead sent fewer runs to a power-up (6 against 22), but the 1 ps transient itself aborted at the same sample, and on the 180 runs of a whole sign-off run at 6 (tt, sample 11 at 1.6 V and 5 mA, samples 10, 14, 21 and 26 at 2.0 V and 5 mA, and sample 18 at 2.0 V and IL = 0). Both forms took a second op in every run, about 5 s of the 12 to 15 s that a run from the op takes on this extraction. The bench therefore keeps the one op of the transient, and adds one test to those of the read: an op with VOUT outside 1.2 V +-5% falls back to the power-up like a false or drifting one, and prints `op_outside_window` = 1 and the op's VOUT as `op_vout_v`. In the whole sign-off run with the 1 ps scan, 20 of the 180 ops lay outside the window. A second point outside the window that the op finds is therefore read after a power-up, and fails the vout row only where the power-up reaches it too, as the stand-in `tests/cases/dc_two_points.spice` does (`tests/test_bench_statements.py`). The runs whose transient aborts stay voided: 2 of the 120 mismatch runs with this bench, both at 5 mA, and the vout_mc row stays open with them.
+Two ways to keep such runs from being voided were tried on the extraction of commit 6f20af6 over the 60 mismatch runs at tt and 1.6 V, and neither was kept. Scanning ngspice's `op` before the read, and sending a false op to the power-up, left sample 11 at 5 mA voided: its `op` ended at VOUT = 1.196 V, while the transient's own op, taken afresh after a `reset`, ended at 1.280 V and the transient aborted. Scanning the op of a 1 ps transient instead sent fewer runs to a power-up (6 against 22), but the 1 ps transient itself aborted at the same sample, and on the 180 runs of a whole sign-off run at 6 (tt, sample 11 at 1.6 V and 5 mA, samples 10, 14, 21 and 26 at 2.0 V and 5 mA, and sample 18 at 2.0 V and IL = 0). Both forms took a second op in every run, about 5 s of the 12 to 15 s that a run from the op takes on this extraction. The bench therefore keeps the one op of the transient, and adds one test to those of the read: an op with VOUT outside 1.2 V +-5% falls back to the power-up like a false or drifting one, and prints `op_outside_window` = 1 and the op's VOUT as `op_vout_v`. In the whole sign-off run with the 1 ps scan, 20 of the 180 ops lay outside the window. A second point outside the window that the op finds is therefore read after a power-up, and fails the vout row only where the power-up reaches it too, as the stand-in `tests/cases/dc_two_points.spice` does (`tests/test_bench_statements.py`). The runs whose transient aborted stayed voided: 2 of the 120 mismatch runs with that bench, both at 5 mA, and the vout_mc row stayed open with them until the damped op below.
+
+The dc bench now holds every Newton step of its op to 10 V a node (`.options nodedamping=1`), which keeps source stepping off the false branch. In a sweep of scratch op decks at the 180 points of the dc rows, with sign-off's settings on the full extraction of `verdrop_ldo`, plain source stepping ended with VOUT outside the window in 35 runs (from 0.443 to 121 V), and the damped form in none. With the damped op the whole dc bench (`signoff sim` of a copy of `signoff/ldo.toml` whose dc deck differs only in that option, on the work tree of commit 2bbbbae) fell back to a power-up in none of its 180 runs, against 24 in the clean-clone run of commit 1bc8a60, voided none, and met all five dc rows: vout 1.2001 to 1.2057 V, vout_mc 1.1697 to 1.2188 V over the 120 mismatch runs, iq 5.83 to 7.70 uA and iq_mc 5.85 to 7.12 uA. On the reduced netlist it did the same, with the same spans of VOUT and Iq within 0.03 uA, and its runs took 4.2 s against 10.7 s on average on six busy cores. With plain source stepping the reduced netlist had voided a power-up at one mismatch sample (tt, 1.6 V, IL = 0, sample 20). The power-up fallback stays for an op that is still false or drifting. The step bench keeps plain source stepping, because its op held at every run and a damped op that fails to converge would void its run.
 
 ### dc
 
@@ -135,7 +137,7 @@ The dip after an edge bottoms out about 35 ns after the edge starts. The deck ru
 | `conditional` | the number of those crossings below `ugf_hz` where the gain is still above 0 dB |
 | `op_vout_v`, `op_iq_ua`, `largest_node_v`, `op_attempts`, `false_point` | the op that both sweeps repeat, see below |
 
-The crossings are interpolated on log frequency between the two points around them. The op comes from source stepping, as in the dc bench, and is judged before the sweeps. An op with VOUT outside 1.2 V +-5%, a node beyond 10 V or current fed back into VIN is false. It is taken once more with `nodedamping`, which holds every Newton step to 10 V a node, and a second false op leaves the run without a margin. In a sweep of the dc bench's 180 ops on the extraction of `verdrop_ldo` with sign-off's settings, source stepping ended false in 35 runs (VOUT from 0.443 to 121 V) and the damped form in none, but on the reduced extraction of the core the damped form did not converge at ss_cold. Neither form is right everywhere, so the damped one is only the second attempt. In the runs below 16 of the 120 ops needed it, and none stayed false.
+The crossings are interpolated on log frequency between the two points around them. The op comes from source stepping, as in the dc bench, and is judged before the sweeps. An op with VOUT outside 1.2 V +-5%, a node beyond 10 V or current fed back into VIN is false. It is taken once more with `nodedamping`, which holds every Newton step to 10 V a node, and a second false op leaves the run without a margin. Every sweep starts from a `reset`, because an ac analysis that follows another analysis takes its op from the state that analysis left, and in the first form of the benches, which swept straight after the op, 8 of the 60 voltage-loop runs of a clean-clone sign-off (`.ci/run` on commit 2bbbbae) printed no crossing, and the current loop at ss_cold and 1 mA read -139 dB at 100 Hz on another run. Each sweep also reads its own op back, through a B source that multiplies VOUT or the VIN current by a unit ac source, and a sweep whose op lies more than 10 uV or 10 nA from the judged one leaves the run without a margin. In a sweep of the dc bench's 180 ops on the extraction of `verdrop_ldo` with sign-off's settings, source stepping ended false in 35 runs (VOUT from 0.443 to 121 V) and the damped form in none, but on the reduced extraction of the core the damped form did not converge at ss_cold. Neither form is right everywhere, so the damped one is only the second attempt. In the runs below 16 of the 120 ops needed it, and none stayed false.
 
 ### False points
 
@@ -169,7 +171,7 @@ The figures below are from one `signoff run signoff/ldo.toml` on the work tree o
 | fs_hot | 1.8 V | 1.2057 V | 7.57 uA | 1.2056 V | 1.2056 V | 1.2056 V | 0.0 mV | 0 |
 | fs_hot | 2.0 V | 1.2057 V | 7.70 uA | 1.2057 V | 1.2057 V | 1.2057 V | 0.0 mV | 0 |
 
-Every point regulates within 6 mV of 1.2 V, from 1.1950 V (ss_cold, 2.0 V, 1 mA) to 1.2057 V (fs_hot, 1.8 and 2.0 V), and Iq is 5.83 to 7.70 uA at no load, which meets the 20 uA row and the 10 uA stretch row. At ss_cold, 2.0 V and 1 mA the run fell back to a power-up and read 9.7 mV of ripple. Over the 120 mismatch runs VOUT spans 1.1697 to 1.2188 V (sample 19 at 1.6 V and sample 4 at 2.0 V), and Iq at no load 5.85 to 7.12 uA, but sign-off voided 6 of those runs (see Operating point). With the dc bench of the next commit, a `signoff sim` of the same 120 runs (`--corner tt --at vdd=1.6,2.0 --at iload=0,5e-3 --samples 30`) printed the same span of VOUT, sent 21 runs to a power-up and voided 2, both at 5 mA (sample 11 at 1.6 V and sample 21 at 2.0 V), so the iq_mc row, at IL = 0, is met and the vout_mc row stays open. Over 30 samples at tt, 1.6 V and IL = 0 the standard deviation of VOUT is 14.7 mV, against 29 mV on the extraction of the first build of this circuit with the smaller error amplifier (`doc/step_study.md`). 24 of the 180 runs fell back to a power-up.
+Every point regulates within 6 mV of 1.2 V, from 1.1950 V (ss_cold, 2.0 V, 1 mA) to 1.2057 V (fs_hot, 1.8 and 2.0 V), and Iq is 5.83 to 7.70 uA at no load, which meets the 20 uA row and the 10 uA stretch row. At ss_cold, 2.0 V and 1 mA the run fell back to a power-up and read 9.7 mV of ripple. Over the 120 mismatch runs VOUT spans 1.1697 to 1.2188 V (sample 19 at 1.6 V and sample 4 at 2.0 V), and Iq at no load 5.85 to 7.12 uA, but sign-off voided 6 of those runs (see Operating point). With the dc bench of the next commit, a `signoff sim` of the same 120 runs (`--corner tt --at vdd=1.6,2.0 --at iload=0,5e-3 --samples 30`) printed the same span of VOUT, sent 21 runs to a power-up and voided 2, both at 5 mA (sample 11 at 1.6 V and sample 21 at 2.0 V), so the iq_mc row, at IL = 0, was met and the vout_mc row stayed open. The damped op of the dc bench now voids none of them, and the vout_mc row is met (see Operating point). Over 30 samples at tt, 1.6 V and IL = 0 the standard deviation of VOUT is 14.7 mV, against 29 mV on the extraction of the first build of this circuit with the smaller error amplifier (`doc/step_study.md`). 24 of the 180 runs fell back to a power-up.
 
 ### start-up
 
@@ -204,17 +206,17 @@ No train settles: after the first release VOUT stays more than 2 mV from its no-
 
 ### Loop probes
 
-The figures below are from `signoff sim signoff/ldo.toml vloop iloop` on the reduced extraction of the core, on the work tree of commit 1bc8a60 with the benches of this change, at the 12 points of each row. The voltage loop meets its row everywhere, and it crosses at 12 to 20 kHz, below every crossing of the current loop (37 kHz to 2.2 MHz).
+The figures below are from `signoff sim signoff/ldo.toml vloop iloop` on the reduced extraction of the core, on the work tree of commit 25cecb1 with the benches of the next commit, at the 12 points of each row. The voltage loop meets its row everywhere, and it crosses at 12 to 20 kHz, below every crossing of the current loop (40 kHz to 2.2 MHz). 16 of the 120 ops took the damped second attempt, and no sweep's op moved from the judged one.
 
-| Corner | vloop margin | vloop crossing | iloop margin | iloop crossing | iloop points below 45 degrees |
+| Corner | vloop margin, degrees | vloop crossing | iloop margin, degrees | iloop crossing | iloop points below 45 degrees |
 |---|---|---|---|---|---|
-| tt | 86.9 to 87.2 | 15.7 to 16.1 kHz | 22.3 to 70.5 | 117 to 969 kHz | 0 and 20 uA at 300 pF (25.5, 22.3), 20 uA at 50 pF (40.2) |
-| ss_cold | 85.5 to 86.1 | 12.2 to 12.8 kHz | -2.4 to 100.5 | 37 to 948 kHz | 0 and 20 uA at 300 pF (25.6, -2.4), 2 mA at 300 pF (42.5), 20 uA at 50 pF (24.8); no crossing at 0.2 and 1 mA |
+| tt | 86.9 to 87.2 | 15.7 to 16.1 kHz | 22.4 to 70.5 | 117 to 969 kHz | 0 and 20 uA at 300 pF (25.5, 22.4), 20 uA at 50 pF (40.1) |
+| ss_cold | 85.5 to 86.1 | 12.2 to 12.8 kHz | -2.0 to 69.4 | 72 to 949 kHz | every load at 300 pF (25.6, -2.0, 28.2, 40.5, 42.4 and 43.4 from 0 to 5 mA), 20 uA and 0.2 mA at 50 pF (24.7, 44.0) |
 | ff_hot | 82.4 to 84.3 | 19.2 to 20.1 kHz | 25.8 to 111.4 | 84 to 311 kHz | 0 at 300 pF (25.8) |
-| sf_cold | 87.2 to 87.5 | 12.5 to 12.7 kHz | -17.8 to 93.5 | 105 to 2,153 kHz | 0 and 20 uA at 300 pF (30.4, -17.8) |
-| fs_hot | 62.8 to 77.3 | 17.0 to 19.3 kHz | 42.0 to 101.0 | 41 to 92 kHz | 0 at 300 pF (42.0) |
+| sf_cold | 87.2 to 87.5 | 12.5 to 12.7 kHz | -17.9 to 93.7 | 105 to 2,153 kHz | 0 and 20 uA at 300 pF (30.4, -17.9), 20 uA at 50 pF (44.9) |
+| fs_hot | 62.7 to 77.2 | 17.0 to 19.3 kHz | 42.0 to 101.0 | 41 to 92 kHz | 0 at 300 pF (42.0) |
 
-No voltage loop is conditional. The current loop is conditional (`conditional` = 1) at IL = 0 with 300 pF at every corner, at 20 uA with 300 pF at every corner, and at IL = 0 with 50 pF at tt, ss_cold, ff_hot and sf_cold. Its gain at 100 Hz is -42 to -46 dB away from ss_cold, because the closed voltage loop holds VOUT there, and rises to cross 0 dB upward before it falls. At ss_cold, 0.2 and 1 mA the op regulates (VOUT 1.20008 V, Iq 5.8 uA), but the current loop's gain is -139 dB (1 mA) and -15 dB (0.2 mA) at 100 Hz and never reaches 0 dB, so the sensor path carries no signal at that op. This was not analysed further. The negative margins at 20 uA and 300 pF at the cold corners are consistent with the light-load ripple of up to 12.4 mV of a power-up at ss_cold (see Known problems).
+No voltage loop is conditional. The current loop is conditional (`conditional` = 1) at IL = 0 and at 20 uA with 300 pF at every corner, and at IL = 0 with 50 pF at tt, ss_cold, ff_hot and sf_cold. Its gain at 100 Hz is -42 to -46 dB, because the closed voltage loop holds VOUT there, and it rises to cross 0 dB upward before it falls (review case S3). At tt, ss_cold and sf_cold, from 0.2 mA up, the current loop crosses near 0.95 MHz on the flank of a resonance that the schematic does not show, where the schematic crosses at 2.3 to 4.2 MHz at tt. The negative margins at 20 uA and 300 pF at the cold corners are consistent with the light-load ripple of up to 12.4 mV of a power-up at ss_cold (see Known problems).
 
 ## Figures of the first circuit
 
@@ -325,6 +327,10 @@ Three comparisons hold the benches from the op against the power-up that the dc 
 
 CI must end within 60 minutes on two cores, and the target is 40 minutes for what runs today and 50 minutes once every bench and fault of the specification is in. Sign-off runs its simulations on both cores, so a bench costs half the sum of its runs in wall time. Loading the kit's models takes about 3 s of every run.
 
+### With the loop probes
+
+The loop probes and the reduced netlists change the budget below. Measured with `signoff sim` on six busy cores on the work tree of commit 25cecb1, a probe run takes 7.2 s on average (120 runs, 859 s in all), a dc run with the damped op on the reduced netlist 4.2 s (180 runs, 754 s), and a step run on the reduced netlist 52 s (20 runs, 1,034 s), against 7.9 s and 118 s for dc and step runs on the full netlist in the clean-clone run of commit 2bbbbae on two cores.
+
 ### Today
 
 The runs below were measured from the run folders of `.ci/run` on a clean clone of commit 5994d56 under `taskset -c 0,1` with an empty HOME (the start and end of each run's deck and log). The former figures are those of the clean-clone run of commit f4d324a that opened this work, when the dc and step benches started from a power-up.
@@ -382,11 +388,11 @@ This fits the 50 minutes only under those two conditions. A faulted train that r
 These are the open results of the benches and checks above for the second circuit. The first circuit's limit cycle at 5 mA and its second point at fs_hot, 1.6 V and 5 mA on the schematic are gone: the small kick at 5 mA now settles (0.011 mV peak to peak 7 to 11 us after it) and the op at fs_hot, 1.6 V and 5 mA regulates at 1.2062 V (`tests/test_regulator.py` on the work tree of commit 6f20af6), so both cases left `tests/misses.md`.
 
 - No step train settles, and a re-step 100 ns to 1 us after a release dips up to 818 mV, because MPD pulls P far below its rest level and the floor clamp holds it only near FL less a standard threshold (review finding H5). The step rows and the two step faults stay open.
-- On the extraction the current loop has 25.5 to 42.0 degrees at IL = 0 and 300 pF at every corner, negative margins at 20 uA and 300 pF at sf_cold and ss_cold, and no crossing at ss_cold at 0.2 and 1 mA (see Loop probes), so the iloop_pm row and the short_ra fault stay open. A second RZ segment mended IL = 0 and broke 5 mA on the schematic of an earlier form, so the compensation must follow the load.
+- On the extraction the current loop has 25.5 to 42.0 degrees at IL = 0 and 300 pF at every corner, negative margins at 20 uA and 300 pF at sf_cold and ss_cold, and less than 45 degrees at every load at ss_cold with 300 pF (see Loop probes), so the iloop_pm row and the short_ra fault stay open. A second RZ segment mended IL = 0 and broke 5 mA on the schematic of an earlier form, so the compensation must follow the load.
 - At ss_cold and 2.0 V a power-up at light load keeps a ripple of up to 9.7 mV peak to peak in the read window (1 mA in the run above; 12.4 mV at 0.1 mA in an earlier run of the same circuit), a limit cycle of the current loop at light load and cold. VOUT stays inside the window.
-- The op of the extraction is fragile. In the whole sign-off run 24 of the 180 dc runs fell back to a power-up, and with the committed dc bench the transient aborts within picoseconds of its op at 2 of the 120 mismatch runs, which voids them (see Operating point). The vout_mc row therefore stays open, although every value printed lies inside its bounds.
+- The op of the extraction is fragile. With plain source stepping 24 of the 180 dc runs fell back to a power-up and 2 mismatch runs were voided. The damped op of the dc bench removes both on this extraction, but damping did not converge at ss_cold on the core's reduced extraction, so the loop probes take it only as a second attempt and the step bench not at all (see Operating point).
 - The reviewer of c1h found a second dc point at the cold corners at 5 mA with P at VIN (H7). Ops from five initial guesses with `.nodeset` on an earlier form of the build (the comparator copy at 0.7 um and the smaller error amplifier) gave only the regulating point at ss_cold and sf_cold, 1.6 and 2.0 V, but the same guesses also gave only that point on c1h, so they do not show that the second point is gone, and the built form was not tried.
 - The start-up takes 36 to 56 us against the 5 us stretch bar, because the error amplifier slews C_G with about 0.1 uA.
-- The sizing code (`doc/sizing.md`) still models the first circuit, with MS3 as the pull-down, so its predicted margins do not describe the built circuit (`open:sizing:prediction`).
+- The sizing model's built form follows both loops on the schematic at every corner, but not the extracted current loop at tt, ss_cold and sf_cold, which crosses on a resonance near 0.9 MHz that the model does not contain (`doc/sizing.md`, `open:sizing:prediction`).
 - The bias loop holds X 0.3% to 9.7% above VREF, worst at the hot corners and 2.0 V, from drain-voltage differences in its mirrors. These figures come from a scratch deck of the first circuit's compile that is not kept, and the bias generator is unchanged.
 - ngspice applies no temperature coefficient to the res_xhigh_po body (see `doc/primitives.md`), so every bias current above drifts less in simulation than on silicon.

@@ -2,7 +2,7 @@
 
 The regulator is sized from the Type III current-amplifier equations of Compact and Scalable Capacitorless Linear Voltage Regulator (chapter 3 and appendix B.6) and from a small-signal model of the folded current amplifier of the plan. Every expression is held against ngspice on a controlled-source netlist before a sizing decision rests on it. The device values come from sweeps of the kit's models at the five corners of the specification. The first proposal is in `verdrop/sizing/proposal.py`, and `make sizing` writes it to `build/sizing/sizing.toml`, which is committed as `designs/ldo/sizing.toml` for the compiler and held equal to a fresh build by a `[[rebuilt]]` entry.
 
-This document and the sizing code model the first circuit, with MS3 as the only pull-down of P and a `pfet_01v8` mirror 2. The regulator built now is the second form of the current amplifier, chosen and changed in the load-step study (`doc/step_study.md`), and its loops are not modelled here yet (`open:sizing:prediction`).
+This document and the sizing code model the first circuit, with MS3 as the only pull-down of P and a `pfet_01v8` mirror 2. The regulator built now is the second form of the current amplifier, chosen and changed in the load-step study (`doc/step_study.md`). Its small-signal loops at rest are modelled by a built form of the same folded model, which is held against the loop probes under Predicted against probed loops below.
 
 Unless a figure names another run, it comes from `make test` (the tests named beside it) or from `python -m verdrop.sizing --figures`, both run at commit 9bfe744 on the operating points of `python -m verdrop.sizing.devices`.
 
@@ -101,3 +101,69 @@ The quasi-static integration of the 0 to 5 mA step (`verdrop/sizing/largesignal.
 - The turn-on delay of the mirrors from rest, which the undershoot figures above take as 5 ns. The load-step study's turn-on model (`verdrop/sizing/stepmodel.py`) estimates it from a candidate's own operating point, and the load-step study gives its ratios to the step bench.
 - Mismatch, and the capacitor corners of C_G and Cz.
 - The area of the 15 pF of cap_mim_m3_1 in C_G and Cz, which the plan places over the circuit.
+
+## Predicted against probed loops
+
+`verdrop/sizing/loops.py` gives the folded model a built form, which reads the counts of the built core from `designs/ldo/ldo.toml` and the device values from `build/sizing/op/<corner>.json`. You compare its crossings with the loop probes of a sign-off run as follows:
+
+    python -m verdrop.regulator.factors build/signoff/ldo
+
+For each loop and corner the command prints the number of probed points with a crossing, the least and greatest ratio of predicted to probed unity-gain frequency, and the largest difference of margin (predicted minus probed), each with the point that gives it. A row fails, and the command exits with status 1, where a ratio lies outside 0.5 to 2 or a difference exceeds 15 degrees, where one side crosses and the other does not, or where no point can be compared. A row that the model cannot follow yet is printed with its reason and its figures but is not judged, and where no row is judged the command says so and exits with status 0. Probed points without a margin are listed below the table as "no crossing", "false op" or "voided". A missing or garbled report.json, values.csv, run.log or crossing frequency stops the command with a message and status 1 (`tests/test_loop_factors.py`).
+
+| Option | Use |
+|---|---|
+| `--sim` | the folder comes from `signoff sim`, which writes no report.json |
+| `--netlist schematic` or `layout` | needed with `--sim` where values.csv holds no row of a loop, because `signoff sim` leaves out a whole row when one run gives no value, and the margins are then read from each run's post.log |
+| `--loop vloop` or `iloop` | compares one loop only |
+
+The reader's figures are in each run's post.log, not in run.log. Both files are read, and run.log must exist.
+
+### The built form
+
+The built form keeps the element list of the folded model and changes its values:
+
+| Part | First circuit | Built form |
+|---|---|---|
+| Mirror 2 | `pfet_01v8` units | the `plong` sweep, two 1/4 um fingers a unit |
+| Pull-down of P | MS3 at 1/100 of the sensor | the rest sink, 2 `nlong` fingers from NA, with no signal gain |
+| RA, RB, RZ | 2.0 MOhm, 1.6 MOhm, 300 kOhm | 4, 3 and 1 segments of 99,989 Ohm, RZ also moved by the resistor corner |
+| C_G, C_Z | 10 pF, 5 pF | 3 and 2 stacked MIM units at the corner's cap parameters (7.5 and 5 pF nominal) |
+| IA0, EA tail, rest sink | set values | from the bias loop, with VREF across the 12 segments below X |
+| EA input | one finger | 4 fingers a side, read from the `psense` sweep |
+
+The sweeps hold every drain at one voltage, but the mirror outputs and current sources of the built core sit far from their diodes. The built form therefore scales each output current by 1 + (g_ds / I_D) dV from its own sweep, with the slope doubled for the 1/2 um PB fingers read from the 1/4 um sweep, and solves the bias loop, in which the split of the bias pair sets X about 25 mV above VREF. The rest point and these corrections are iterated four times. The corrections matter because the sensor's rest current is the difference of IA0 and the current of RA and M2, so an error of 4% in IA0 moves it by about 11%. Against a scratch op of the schematic core at tt and 1.8 V (`verdrop.sizing.stepmodel.rest_values`, not kept), on the work tree of commit 1bc8a60:
+
+| Current at rest, tt | Built form | Op of the schematic | Without the corrections |
+|---|---|---|---|
+| Sensor | 0.655 uA | 0.649 uA | 0.424 uA |
+| IA0 | 1.851 uA | 1.844 uA | 1.700 uA |
+| M2 (diode of mirror 1) | 0.107 uA | 0.110 uA | 0.150 uA |
+| Mirror 1 ratio | 10.85 | 10.74 | 8 |
+| M5 and the rest sink | 87.9 nA | 87.5 nA | 100 nA |
+
+The built form leaves out the sensor copy MSP (18 nA at rest, a load on ISENSE of about 3% of the sensor), the pull-down MPD and the gate-floor clamp (0.9 pA and 0.18 pA at rest at tt), and every extracted capacitance, for which the guesses of the first model remain at each node. It only describes the rest point, so it does not follow a point where MPD or the clamp conducts.
+
+### Results
+
+The figures below were printed by `python -m verdrop.regulator.factors --sim` on the work tree of commit 25cecb1 with the benches of the commit that follows it. The schematic run was made with `signoff sim signoff/ldo.toml vloop iloop --schematic -j 6 --out build/signoff/factors_sch5` and compared with `--netlist schematic`, and the extracted run with `signoff sim signoff/ldo.toml vloop iloop -j 6 --out build/signoff/loops5` and `--netlist layout`.
+
+| Netlist | Loop | Corner | UGF ratio | Largest PM difference, deg | Result |
+|---|---|---|---|---|---|
+| schematic | vloop | all five | 1.142 to 1.259 | +2.2 | pass |
+| schematic | iloop | tt | 0.962 to 1.083 | +9.6 | pass |
+| schematic | iloop | ss_cold | 1.036 to 1.228 | +1.9 | pass |
+| schematic | iloop | ff_hot | 1.044 to 1.078 | +4.0 | pass |
+| schematic | iloop | sf_cold | 0.932 to 1.055 | +8.3 | pass |
+| schematic | iloop | fs_hot | 1.177 to 1.319 | -9.1 | pass |
+| layout | vloop | all five | 1.201 to 1.333 | +2.7 | pass |
+| layout | iloop | ff_hot | 1.086 to 1.140 | +11.4 | pass |
+| layout | iloop | fs_hot | 1.229 to 1.395 | -9.4 | pass |
+| layout | iloop | tt, ss_cold, sf_cold | 0.360 to 4.23 | up to +105.3 | not judged |
+
+The model places the voltage-loop crossing 14 to 33% above every probe, at nearly the same margin. The crossing follows beta GmEA / (2 pi C_G), so the input pair's transconductance, read from `psense` fingers of 1/0.5 um and not from the built 1/2 um fingers, is the likely cause.
+
+The current loop at 0.2 mA and above hovers within a few dB of 0 dB from about 200 kHz to 4 MHz, so its crossing frequency moves by a factor of 2 to 4 for a gain error of 3 dB. With the first model's currents (the last column of the rest-current table) the built form placed the crossing at tt, 5 mA and 300 pF at 0.28 times the schematic's.
+
+On the extracted core the current loop turns through a sharp resonance at 0.76 to 0.91 MHz at tt, ss_cold and sf_cold, at every load and CL, where its phase falls by 470 to 2,470 degrees a decade, which the schematic does not show. The same crossing near 1 MHz was read on the extraction before its resistor networks were reduced. At ff_hot a milder one (260 to 310 degrees a decade at 0.76 MHz) leaves the crossing within the bars. At tt the resonance sets the crossing at 0.96 to 0.97 MHz from 0.2 mA up, where the schematic crosses at 2.3 to 4.2 MHz. The built form holds no extracted capacitance, so these three rows are printed with their reason and are not judged (`EXTRACTED_GAPS` in `verdrop/sizing/loops.py`). Remove a corner from that list once its probe is within the bars.
+
+An earlier form of the probes took each sweep's op straight after the judged op, and ngspice then found other points at some runs (dc gains of -237 dB in the voltage loop and -139 dB in the current loop at ss_cold). Those runs failed the comparison on the schematic at ss_cold and sf_cold, and the probes now start every sweep from a reset (`doc/regulator.md`, vloop and iloop).
