@@ -53,7 +53,7 @@ their figures.
      - Sizing code:
        ``tests/test_sizing_folded.py::test_r1_parallel_form_never_reaches_unity_and_nested_form_does``
        (controlled-source ``.ac`` of T_v in both forms at tt). In
-       the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), the voltage loop has 43.9 dB at 100 Hz and 86.9 to 87.2
+       the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of commit ca6aee4), the voltage loop has 43.9 dB at 100 Hz and 86.9 to 87.2
        degrees at tt at all 12 points, and 41.7 to 45.6 dB and 62.8 to 87.5
        degrees at all 60 points of the five corners. The dc bench holds VOUT
        within 1.1950 to 1.2057 V at every corner (doc/regulator.md).
@@ -73,7 +73,7 @@ their figures.
      - Sizing code: ``tests/test_sizing_review.py::test_r2_current_loop_margin``
        (both points, five corners, mirror poles in the netlist) and
        ``tests/test_sizing_review.py::test_r9_undershoot_and_g1_turn_on``
-       (turn-on). In the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), the current loop has 25.5 (tt), 25.6 (ss_cold)
+       (turn-on). In the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of commit ca6aee4), the current loop has 25.5 (tt), 25.6 (ss_cold)
        and 25.8 degrees (ff_hot) at IL = 0 and 300 pF, and 70.5, 46.8 and
        111.4 degrees at 5 mA and 50 pF. The finding stands at light load and
        stays under ``ldo:spec:iloop_pm``.
@@ -91,7 +91,7 @@ their figures.
        ``verdrop_ldo`` joins them in met3 and met4), with drc, lvs and pex of
        both cells in ``signoff run``. The vloop and iloop benches of
        ``signoff/ldo.toml`` run on the extracted core at all five corners. In
-       the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), vloop and iloop print ``pm_deg`` at all 60 points each.
+       the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of commit ca6aee4), vloop and iloop print ``pm_deg`` at all 60 points each.
    * - R4
      - A probe at node A measures both loops.
      - major
@@ -291,7 +291,7 @@ the last column until that part is built.
        high and must be folded into -180 to 180 degrees. The
        benches follow the rule through ``verdrop/regulator/loopread.py``,
        held on stand-ins with a rising and a falling crossing and with two
-       falling crossings (``tests/test_loop_benches.py``). In the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), the
+       falling crossings (``tests/test_loop_benches.py``). In the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of commit ca6aee4), the
        current loop's gain at 100 Hz is -42 to -46 dB at every corner and
        rises through 0 dB before its falling crossing, as the case says.
        Stays under ``ldo:spec:iloop_pm`` and ``open:sizing:prediction``.
@@ -332,7 +332,7 @@ floor, its bench and the step train are not built in this project yet.
      - IA0 of about 0.8 uA, above the rest current of the sensor, so the
        turn-on ceiling F1 F2 (IA0 - I_TH,A) is near 50 uA. The quiescent
        budget becomes 8.3 uA nominal and 9.35 uA at the low resistor corner.
-     - In the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of the commit that follows it), the current loop has a crossing at IL = 0 at every corner,
+     - In the vloop and iloop benches on the core's extraction (``signoff sim signoff/ldo.toml vloop iloop``, work tree of commit 25cecb1 with the benches of commit ca6aee4), the current loop has a crossing at IL = 0 at every corner,
        with 25.5 to 42.0 degrees at 300 pF and 63.7 to 91.6 degrees at
        50 pF, so it has gain at rest. Not built yet: the sizing code's print
        of F1 F2 (IA0 - I_TH,A) for the built circuit, and a step train that

@@ -137,7 +137,9 @@ The dip after an edge bottoms out about 35 ns after the edge starts. The deck ru
 | `conditional` | the number of those crossings below `ugf_hz` where the gain is still above 0 dB |
 | `op_vout_v`, `op_iq_ua`, `largest_node_v`, `op_attempts`, `false_point` | the op that both sweeps repeat, see below |
 
-The crossings are interpolated on log frequency between the two points around them. The op comes from source stepping, as in the dc bench, and is judged before the sweeps. An op with VOUT outside 1.2 V +-5%, a node beyond 10 V or current fed back into VIN is false. It is taken once more with `nodedamping`, which holds every Newton step to 10 V a node, and a second false op leaves the run without a margin. Every sweep starts from a `reset`, because an ac analysis that follows another analysis takes its op from the state that analysis left, and in the first form of the benches, which swept straight after the op, 8 of the 60 voltage-loop runs of a clean-clone sign-off (`.ci/run` on commit 2bbbbae) printed no crossing, and the current loop at ss_cold and 1 mA read -139 dB at 100 Hz on another run. Each sweep also reads its own op back, through a B source that multiplies VOUT or the VIN current by a unit ac source, and a sweep whose op lies more than 10 uV or 10 nA from the judged one leaves the run without a margin. In a sweep of the dc bench's 180 ops on the extraction of `verdrop_ldo` with sign-off's settings, source stepping ended false in 35 runs (VOUT from 0.443 to 121 V) and the damped form in none, but on the reduced extraction of the core the damped form did not converge at ss_cold. Neither form is right everywhere, so the damped one is only the second attempt. In the runs below 16 of the 120 ops needed it, and none stayed false.
+The crossings are interpolated on log frequency between the two points around them. The op comes from source stepping, as in the dc bench, and is judged before the sweeps. An op with VOUT outside 1.2 V +-5%, a node beyond 10 V or current fed back into VIN is false. It is taken once more, from the state the false op left, with `nodedamping`, which holds every Newton step to 10 V a node, and a second false op leaves the run without a margin. In a sweep of scratch op decks at the 180 points of the dc rows on the full extraction of `verdrop_ldo`, with sign-off's settings, plain source stepping ended false in 35 runs (VOUT from 0.443 to 121 V) and the damped form in none, but on the reduced extraction of the core the damped form did not converge from a fresh start at ss_cold and 1 mA. Neither form is right everywhere, so the damped one is only the second attempt.
+
+After a first op that holds, each sweep starts from a `reset`, which repeats that op. An ac analysis that follows another analysis takes its op from the state that analysis left: in the first form of the benches, which swept straight after the op, 8 of the 60 voltage-loop runs of a clean-clone sign-off (`.ci/run` on commit 2bbbbae) printed no crossing, and the current loop at ss_cold and 1 mA read -139 dB at 100 Hz on another run. After the damped op, which a reset would lose, the sweeps go on from its state instead. Each sweep reads its own op back, through a B source that multiplies VOUT or the VIN current by a unit ac source, and a sweep whose op lies more than 10 uV or 10 nA from the judged one leaves the run without a margin. In the runs below 16 of the 120 ops took the damped attempt, none stayed false, and no sweep's op moved.
 
 ### False points
 
@@ -206,7 +208,7 @@ No train settles: after the first release VOUT stays more than 2 mV from its no-
 
 ### Loop probes
 
-The figures below are from `signoff sim signoff/ldo.toml vloop iloop` on the reduced extraction of the core, on the work tree of commit 25cecb1 with the benches of the next commit, at the 12 points of each row. The voltage loop meets its row everywhere, and it crosses at 12 to 20 kHz, below every crossing of the current loop (40 kHz to 2.2 MHz). 16 of the 120 ops took the damped second attempt, and no sweep's op moved from the judged one.
+The figures below are from `signoff sim signoff/ldo.toml vloop iloop` on the reduced extraction of the core, on the work tree of commit 25cecb1 with the benches of commit ca6aee4, at the 12 points of each row. The voltage loop meets its row everywhere, and it crosses at 12 to 20 kHz, below every crossing of the current loop (40 kHz to 2.2 MHz). 16 of the 120 ops took the damped second attempt, and no sweep's op moved from the judged one.
 
 | Corner | vloop margin, degrees | vloop crossing | iloop margin, degrees | iloop crossing | iloop points below 45 degrees |
 |---|---|---|---|---|---|

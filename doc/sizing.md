@@ -145,7 +145,7 @@ The built form leaves out the sensor copy MSP (18 nA at rest, a load on ISENSE o
 
 ### Results
 
-The figures below were printed by `python -m verdrop.regulator.factors --sim` on the work tree of commit 25cecb1 with the benches of the commit that follows it. The schematic run was made with `signoff sim signoff/ldo.toml vloop iloop --schematic -j 6 --out build/signoff/factors_sch5` and compared with `--netlist schematic`, and the extracted run with `signoff sim signoff/ldo.toml vloop iloop -j 6 --out build/signoff/loops5` and `--netlist layout`.
+The figures below were printed by `python -m verdrop.regulator.factors --sim` on the work tree of commit 25cecb1 with the benches of commit ca6aee4. The schematic run was made with `signoff sim signoff/ldo.toml vloop iloop --schematic -j 6 --out build/signoff/factors_sch5` and compared with `--netlist schematic`, and the extracted run with `signoff sim signoff/ldo.toml vloop iloop -j 6 --out build/signoff/loops5` and `--netlist layout`.
 
 | Netlist | Loop | Corner | UGF ratio | Largest PM difference, deg | Result |
 |---|---|---|---|---|---|
