@@ -38,9 +38,11 @@ layouts: $(STAMP)
 	$(PYTHON) -m verdrop.build --gds $(GDS_DIR) --spice $(SPICE_DIR)
 	$(PYTHON) -m verdrop.compiler designs/ldo/ldo.toml --spice $(LDO_DIR) --gds $(GDS_DIR)
 
-# extract the regulator with capacitance everywhere and wire resistance on VIN and VOUT only,
-# then eliminate the resistor networks' inner nodes, which leaves every dc and ac figure
-# unchanged and makes an op about four times faster
+# extract the regulator with capacitance everywhere and wire resistance on VIN and VOUT only.
+# The core's resistor networks then lose their inner nodes, which leaves every dc and ac figure
+# unchanged and makes the loop probes' ops about four times faster. verdrop_ldo keeps its full
+# networks, because under the half_pass_fingers fault a dc op on the reduced ones did not
+# converge (sf_cold, 2.0 V, 5 mA), which voided the run instead of failing the vout row.
 extract: layouts
 	@mkdir -p $(PEX_DIR)
 	@for cell in $(PEX_CELLS); do \
@@ -50,8 +52,8 @@ extract: layouts
 		magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract.tcl </dev/null >$(PEX_DIR)/$$cell.log 2>&1 \
 			|| { tail -n 20 $(PEX_DIR)/$$cell.log; exit 1; }; \
 		grep '^extract:' $(PEX_DIR)/$$cell.log; \
-		$(PYTHON) -m verdrop.regulator.netreduce $(PEX_DIR)/$$cell.spice || exit 1; \
 	done
+	$(PYTHON) -m verdrop.regulator.netreduce $(PEX_DIR)/verdrop_ldo_core.spice
 
 # sweep the device fingers at every corner and write the sizing file
 sizing: $(STAMP)

@@ -18,11 +18,14 @@ vunit unit 0 dc 0 ac 1
 bopv sweep_vout 0 v = v(vout) * v(unit)
 bopi sweep_iin 0 v = -i(vin) * v(unit)
 
-* The op comes from source stepping, as in the dc bench. Where it ends on a false point, it is
-* repeated once from there with Newton steps held to 10 V a node (nodedamping): plain source stepping left
-* a res_xhigh_po segment on the false branch of its body expression, with ladder nodes near
-* 1e10 V, in 35 of the dc bench's 180 ops, but the damped one did not converge at ss_cold on
-* the core's reduced extraction.
+* The op comes from source stepping, as in the dc bench. Plain source stepping left a
+* res_xhigh_po segment on the false branch of its body expression, with ladder nodes near 1e10 V,
+* in 35 of the dc bench's 180 ops, and with Newton steps held to 10 V a node (nodedamping) it did
+* not always converge on the core's reduced extraction. A false op is therefore taken again,
+* damped from the state it left, and then from a reset with shunts of 1 POhm and 1 TOhm, because
+* a damped op from a reset ended in an error at ss_cold. Which point each form finds follows the
+* order of the extracted netlist, and at ss_cold and 2 mA the 1 POhm shunt held where 10 and
+* 100 TOhm did not.
 .options noopiter gminsteps=0 rshunt=1e13
 .param vnom=1.2
 .csparam vnom=vnom il={iload}
@@ -32,11 +35,17 @@ bopi sweep_iin 0 v = -i(vin) * v(unit)
 * the regulating point and gives no margin.
 set false_point = 1
 set attempt = 0
-set damped = 0
-while ($false_point eq 1) and ($attempt lt 2)
+while ($false_point eq 1) and ($attempt lt 4)
   if $attempt eq 1
-    set damped = 1
     option nodedamping=1
+  end
+  if $attempt eq 2
+    reset
+    option rshunt=1e15
+  end
+  if $attempt eq 3
+    reset
+    option rshunt=1e12
   end
   op
   set op_plot = $curplot
@@ -61,35 +70,47 @@ echo "op_iq_ua = $op_i"
 echo "largest_node_v = $largest"
 echo "op_attempts = $attempt"
 
-* After a first op that holds, each sweep starts from a reset, because an ac analysis that
-* follows another analysis takes its op from that state and ended on another point (ss_cold,
-* 1 mA). The damped op, which starts from the false one, did not converge from a reset at
-* ss_cold, so after it the sweeps go on from its state instead. A sweep whose op is not the
+* Each sweep starts from a reset with the options of the op that held, because an ac analysis
+* that follows another analysis takes its op from that state and ended on another point
+* (ss_cold, 1 mA). After the damped op that went on from a false one, which a reset would lose,
+* the sweeps go on from its state instead. A sweep whose op is not the
 * one judged above, by more than
 * 10 uV in VOUT or 10 nA in Iq, leaves the run without a margin. 100 points a decade hold the margin within
 * 0.5 degrees of 200 points at the current loop's resonance near its crossing (tt, 1.8 V, 5 mA,
 * 50 pF). verdrop.regulator.loopread reads the written loop gain after the run.
 shell rm -f response.txt false_point.txt
 if $false_point eq 0
-  if $damped eq 0
+  if $attempt eq 2
+    alter @vz[acmag] = 1
+  else
     alterparam vinj=1
     alterparam iinj=0
     reset
-  else
-    alter @vz[acmag] = 1
+    if $attempt eq 3
+      option rshunt=1e15
+    end
+    if $attempt eq 4
+      option rshunt=1e12
+    end
   end
   ac dec 100 100 1g
   let tv = -v(vout) / v(isense)
   let moved_v = abs(real(v(sweep_vout)[0]) - {$op_plot}.op_vout_v)
   let moved_i = abs(real(v(sweep_iin)[0]) * 1e6 - il * 1e6 - {$op_plot}.op_iq_ua)
   set vplot = $curplot
-  if $damped eq 0
+  if $attempt eq 2
+    alter @vz[acmag] = 0
+    alter @iz[acmag] = 1
+  else
     alterparam vinj=0
     alterparam iinj=1
     reset
-  else
-    alter @vz[acmag] = 0
-    alter @iz[acmag] = 1
+    if $attempt eq 3
+      option rshunt=1e15
+    end
+    if $attempt eq 4
+      option rshunt=1e12
+    end
   end
   ac dec 100 100 1g
   let ti = i(vz) / (1 - i(vz))

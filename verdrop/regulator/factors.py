@@ -354,16 +354,16 @@ def main(argv=None, predict=None):
             read_report(args.folder)
         if len(benches) < len(BENCH_ROWS):
             print(f"only {' and '.join(benches)} is compared, as asked", flush=True)
-        from_logs = ()
-        if args.sim:
-            values = read_values(args.folder, list(corners()))
-            from_logs = tuple(bench for bench in benches if not values[bench])
-            for bench in from_logs:
-                print(f"values.csv holds no {BENCH_ROWS[bench]} row, as signoff sim leaves out a row where a run "
-                      f"gave no value; the {bench} margins are read from the run logs", flush=True)
-        if from_logs and not args.netlist:
+        # sign-off leaves out a row where a run gave no value; a whole run judges the extraction
+        values = read_values(args.folder, list(corners()))
+        from_logs = tuple(bench for bench in benches if not values[bench])
+        for bench in from_logs:
+            print(f"values.csv holds no {BENCH_ROWS[bench]} row, as sign-off leaves out a row where a run "
+                  f"gave no value; the {bench} margins are read from the run logs", flush=True)
+        netlist = args.netlist or ("" if args.sim else "layout")
+        if from_logs and not netlist:
             raise FactorError("the run logs do not name the netlist; give --netlist schematic or layout")
-        points = read_points(args.folder, benches=benches, from_logs=from_logs, netlist=args.netlist or "")
+        points = read_points(args.folder, benches=benches, from_logs=from_logs, netlist=netlist)
         netlists = sorted({point.netlist for point in points if point.netlist})
         print(f"{len(points)} probed points on the {' and '.join(netlists) or 'unknown'} netlist; "
               f"asking the sizing model", flush=True)

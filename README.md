@@ -18,7 +18,7 @@ The benches load VOUT with `verdrop_cload`, a netlist of MIM units sized for `cl
 
 The regulator is compiled from one placement description, `designs/ldo/ldo.toml`, by `python -m verdrop.compiler`, which writes both the flat netlists (`designs/ldo/verdrop_ldo_core.spice` and `verdrop_ldo.spice`, committed) and the tiled, routed GDS. `verdrop_ldo_core` has the ports VIN, VOUT, VSS, VREF, VSENSE and ISENSE, and `verdrop_ldo` is the core with VSENSE and ISENSE joined to VOUT in metal. The compiler is described in `doc/compiler.md` and the circuit in `doc/regulator.md`.
 
-The regulator is judged by five ngspice benches on its extracted netlists at the five corners of the specification. `benches/dc.sp` starts from the operating point with the load of the row, waits 5 us and reads VOUT and Iq over the next 40 us, and repeats a run whose op is false or still drifting as a power-up, `benches/step.sp` starts from the operating point and drives a train of 0 to 5 mA load edges with re-steps at 100 ns to 5 us after a release, and prints the worst undershoot and overshoot once every checked window has settled, and `benches/startup.sp` ramps VIN from 0 V in 1 us into a resistive load and prints the time until VOUT stays within 1.2 V +-5%. `benches/vloop.sp` and `benches/iloop.sp` break the voltage loop at VSENSE and the current loop at ISENSE of `verdrop_ldo_core`, inject a series voltage and a shunt current there, and `verdrop/regulator/loopread.py` prints the margin at the last falling 0 dB crossing. The extracted netlist is the project's own (`make extract`, `scripts/extract.tcl`): Magic's capacitance everywhere and wire resistance on VIN and VOUT only, which sign-off accepts in place of its own and which simulates about three times faster. `verdrop/regulator/netreduce.py` then eliminates the resistor networks' inner nodes exactly, which makes an op about four times faster. The benches, their reading rules and their figures are in `doc/regulator.md`.
+The regulator is judged by five ngspice benches on its extracted netlists at the five corners of the specification. `benches/dc.sp` starts from the operating point with the load of the row, waits 5 us and reads VOUT and Iq over the next 40 us, and repeats a run whose op is false or still drifting as a power-up, `benches/step.sp` starts from the operating point and drives a train of 0 to 5 mA load edges with re-steps at 100 ns to 5 us after a release, and prints the worst undershoot and overshoot once every checked window has settled, and `benches/startup.sp` ramps VIN from 0 V in 1 us into a resistive load and prints the time until VOUT stays within 1.2 V +-5%. `benches/vloop.sp` and `benches/iloop.sp` break the voltage loop at VSENSE and the current loop at ISENSE of `verdrop_ldo_core`, inject a series voltage and a shunt current there, and `verdrop/regulator/loopread.py` prints the margin at the last falling 0 dB crossing. The extracted netlist is the project's own (`make extract`, `scripts/extract.tcl`): Magic's capacitance everywhere and wire resistance on VIN and VOUT only, which sign-off accepts in place of its own and which simulates about three times faster. For the core, which the loop probes use, `verdrop/regulator/netreduce.py` then eliminates the resistor networks' inner nodes exactly, which makes an op about four times faster. The benches, their reading rules and their figures are in `doc/regulator.md`.
 
 The next current amplifier is chosen in the load-step study (`doc/step_study.md`). Its candidates are placement descriptions in `designs/ldo/study/`, and `scripts/step_study.py` compiles a candidate and runs the step and dc benches or the loop probes `benches/iloop.sp` and `benches/vloop.sp` on its schematic, one `signoff sim` per corner and point, for example `.venv/bin/python scripts/step_study.py designs/ldo/study/c1h_variant.toml --bench step --corner tt --at vdd=1.6 --at cload=50p --model`. With `--model` it prints the turn-on model's first undershoot and overshoot (`verdrop/sizing/stepmodel.py`) beside the bench's.
 

@@ -62,7 +62,9 @@ Sign-off's own extraction with `parasitics = "rc"` holds 51,329 resistors, 46,31
 
 The own netlist lies within 0.15 mV of sign-off's in VOUT and 1.4 mV in undershoot, at a third to a quarter of the run time. The capacitance, not the wire resistance, is what separates the schematic from both extractions. Note that the VSS pieces are not the only saving: sign-off's netlist also carries about 1,900 resistors on inner nets, while its VIN is merged more coarsely than Magic's `extresist` does it.
 
-Both netlists are then reduced by `verdrop/regulator/netreduce.py`. The VIN and VOUT networks carry no capacitance on their inner nodes, because the script clears the pieces' share, so every inner node that no device, capacitor or port touches can be eliminated by star-mesh without changing any dc or ac quantity at the nodes that stay. Nodes with more than 32 neighbours are kept, because the fill of larger stars slowed the op again. The reduction takes the core from 16,141 resistors on 9,884 nodes to 4,172 on 369, and `verdrop_ldo` from 16,968 on 10,402 to 4,382 on 389. At tt, 1.8 V and 5 mA the op of the core gives the same VOUT to seven digits (1.200206 V) and the same VIN current (5.00659 mA) on both forms, and takes 1.0 s of analysis instead of 4.8 s (scratch decks on the extraction of commit 1bc8a60). The step train on the reduced `verdrop_ldo` (`signoff sim` of a scratch copy of `signoff/ldo.toml` on the work tree of commit 2bbbbae) printed every first edge within 1 mV of the full netlist's in the clean-clone run of that commit at 18 of its 20 runs, and took 1,034 s in all on six busy cores against 2,363 s on two. At ss_cold and 2.0 V the first drop differed by 4 and 87 mV (300 and 50 pF), because that edge starts from the light-load limit cycle (see Known problems), whose phase follows any small numerical difference.
+The core's netlist, which only the loop probes use, is then reduced by `verdrop/regulator/netreduce.py`. The VIN and VOUT networks carry no capacitance on their inner nodes, because the script clears the pieces' share, so every inner node that no device, capacitor or port touches can be eliminated by star-mesh without changing any dc or ac quantity at the nodes that stay. Nodes with more than 32 neighbours are kept, because the fill of larger stars slowed the op again. The reduction takes the core from 16,141 resistors on 9,884 nodes to 4,172 on 369. At tt, 1.8 V and 5 mA the op gives the same VOUT to seven digits (1.200206 V) and the same VIN current (5.00659 mA) on both forms, and takes 1.0 s of analysis instead of 4.8 s (scratch decks on the extraction of commit 1bc8a60).
+
+`verdrop_ldo` keeps its full networks. The same reduction ran its step train about twice as fast and printed every first edge within 1 mV of the full netlist at 18 of 20 runs (`signoff sim` of a scratch copy of `signoff/ldo.toml` on the work tree of commit 2bbbbae), and the dc bench met every row on it. But in the clean-clone run of commit 2afaa1d, under the half_pass_fingers fault, the dc bench's op on the reduced netlist did not converge at sf_cold, 2.0 V and 5 mA, which voided that run instead of failing the vout row, so the fault was not caught. On the full netlist the same faulted dc bench fails the vout row (1.0999 V at fs_hot, 1.6 V and 5 mA, `signoff sim` of a faulted copy of commit 2afaa1d).
 
 Two habits of Magic 8.3.629 are handled in the script. After `extresist` it keeps a net's whole capacitance on the net's first node and adds the pieces' own share on top, which counted the ground capacitance of VIN twice (352.5 fF instead of 167.3 fF), so the script clears the pieces' share. Where Magic drops a net's first node (`killnode`, seen on unlabelled nets and whenever `extresist threshold` is set), the net loses its coupling capacitance and VOUT came loose from its port, so the script stops. The netlist is not the same byte for byte from one Magic run to the next, because terminal numbers and the order of the capacitors change, while the circuit does not. Inner nets keep Magic's names, so a bench can probe only the ports.
 
@@ -78,7 +80,7 @@ Source stepping still ended on a false or an unstable point in 2 of the 180 dc r
 
 Two ways to keep such runs from being voided were tried on the extraction of commit 6f20af6 over the 60 mismatch runs at tt and 1.6 V, and neither was kept. Scanning ngspice's `op` before the read, and sending a false op to the power-up, left sample 11 at 5 mA voided: its `op` ended at VOUT = 1.196 V, while the transient's own op, taken afresh after a `reset`, ended at 1.280 V and the transient aborted. Scanning the op of a 1 ps transient instead sent fewer runs to a power-up (6 against 22), but the 1 ps transient itself aborted at the same sample, and on the 180 runs of a whole sign-off run at 6 (tt, sample 11 at 1.6 V and 5 mA, samples 10, 14, 21 and 26 at 2.0 V and 5 mA, and sample 18 at 2.0 V and IL = 0). Both forms took a second op in every run, about 5 s of the 12 to 15 s that a run from the op takes on this extraction. The bench therefore keeps the one op of the transient, and adds one test to those of the read: an op with VOUT outside 1.2 V +-5% falls back to the power-up like a false or drifting one, and prints `op_outside_window` = 1 and the op's VOUT as `op_vout_v`. In the whole sign-off run with the 1 ps scan, 20 of the 180 ops lay outside the window. A second point outside the window that the op finds is therefore read after a power-up, and fails the vout row only where the power-up reaches it too, as the stand-in `tests/cases/dc_two_points.spice` does (`tests/test_bench_statements.py`). The runs whose transient aborted stayed voided: 2 of the 120 mismatch runs with that bench, both at 5 mA, and the vout_mc row stayed open with them until the damped op below.
 
-The dc bench now holds every Newton step of its op to 10 V a node (`.options nodedamping=1`), which keeps source stepping off the false branch. In a sweep of scratch op decks at the 180 points of the dc rows, with sign-off's settings on the full extraction of `verdrop_ldo`, plain source stepping ended with VOUT outside the window in 35 runs (from 0.443 to 121 V), and the damped form in none. With the damped op the whole dc bench (`signoff sim` of a copy of `signoff/ldo.toml` whose dc deck differs only in that option, on the work tree of commit 2bbbbae) fell back to a power-up in none of its 180 runs, against 24 in the clean-clone run of commit 1bc8a60, voided none, and met all five dc rows: vout 1.2001 to 1.2057 V, vout_mc 1.1697 to 1.2188 V over the 120 mismatch runs, iq 5.83 to 7.70 uA and iq_mc 5.85 to 7.12 uA. On the reduced netlist it did the same, with the same spans of VOUT and Iq within 0.03 uA, and its runs took 4.2 s against 10.7 s on average on six busy cores. With plain source stepping the reduced netlist had voided a power-up at one mismatch sample (tt, 1.6 V, IL = 0, sample 20). The power-up fallback stays for an op that is still false or drifting. The step bench keeps plain source stepping, because its op held at every run and a damped op that fails to converge would void its run.
+The dc bench now holds every Newton step of its op to 10 V a node (`.options nodedamping=1`), which keeps source stepping off the false branch. In a sweep of scratch op decks at the 180 points of the dc rows, with sign-off's settings on the full extraction of `verdrop_ldo`, plain source stepping ended with VOUT outside the window in 35 runs (from 0.443 to 121 V), and the damped form in none. With the damped op the whole dc bench (`signoff sim` of a copy of `signoff/ldo.toml` whose dc deck differs only in that option, on the work tree of commit 2bbbbae) fell back to a power-up in none of its 180 runs, against 24 in the clean-clone run of commit 1bc8a60, voided none, and met all five dc rows: vout 1.2001 to 1.2057 V, vout_mc 1.1697 to 1.2188 V over the 120 mismatch runs, iq 5.83 to 7.70 uA and iq_mc 5.85 to 7.12 uA. On the reduced netlist it met the same rows, but see Extracted netlist for the benches for why that netlist is not used. The power-up fallback stays for an op that is still false or drifting. The step bench keeps plain source stepping, because its op held at every run and a damped op that fails to converge would void its run.
 
 ### dc
 
@@ -137,9 +139,9 @@ The dip after an edge bottoms out about 35 ns after the edge starts. The deck ru
 | `conditional` | the number of those crossings below `ugf_hz` where the gain is still above 0 dB |
 | `op_vout_v`, `op_iq_ua`, `largest_node_v`, `op_attempts`, `false_point` | the op that both sweeps repeat, see below |
 
-The crossings are interpolated on log frequency between the two points around them. The op comes from source stepping, as in the dc bench, and is judged before the sweeps. An op with VOUT outside 1.2 V +-5%, a node beyond 10 V or current fed back into VIN is false. It is taken once more, from the state the false op left, with `nodedamping`, which holds every Newton step to 10 V a node, and a second false op leaves the run without a margin. In a sweep of scratch op decks at the 180 points of the dc rows on the full extraction of `verdrop_ldo`, with sign-off's settings, plain source stepping ended false in 35 runs (VOUT from 0.443 to 121 V) and the damped form in none, but on the reduced extraction of the core the damped form did not converge from a fresh start at ss_cold and 1 mA. Neither form is right everywhere, so the damped one is only the second attempt.
+The crossings are interpolated on log frequency between the two points around them. The op comes from source stepping, as in the dc bench, and is judged before the sweeps. An op with VOUT outside 1.2 V +-5%, a node beyond 10 V or current fed back into VIN is false. It is taken again, up to three times: with `nodedamping`, which holds every Newton step to 10 V a node, from the state the false op left, and then from a `reset` with a shunt of 1 POhm and of 1 TOhm in place of 10 TOhm. A fourth false op leaves the run without a margin. In a sweep of scratch op decks at the 180 points of the dc rows on the full extraction of `verdrop_ldo`, with sign-off's settings, plain source stepping ended false in 35 runs (VOUT from 0.443 to 121 V) and the damped form in none. On the reduced extraction of the core, however, the damped form did not converge from a reset at ss_cold at 1 and 2 mA, and ended in an ngspice error, which voids a run. Which point each form finds follows the order of the extracted netlist, which Magic writes differently on every run. In the clean-clone run of commit 2afaa1d the first two forms were false at ss_cold and 2 mA at both breaks and both CL, and the 1 POhm shunt then held at all four (scratch reruns of those decks).
 
-After a first op that holds, each sweep starts from a `reset`, which repeats that op. An ac analysis that follows another analysis takes its op from the state that analysis left: in the first form of the benches, which swept straight after the op, 8 of the 60 voltage-loop runs of a clean-clone sign-off (`.ci/run` on commit 2bbbbae) printed no crossing, and the current loop at ss_cold and 1 mA read -139 dB at 100 Hz on another run. After the damped op, which a reset would lose, the sweeps go on from its state instead. Each sweep reads its own op back, through a B source that multiplies VOUT or the VIN current by a unit ac source, and a sweep whose op lies more than 10 uV or 10 nA from the judged one leaves the run without a margin. In the runs below 16 of the 120 ops took the damped attempt, none stayed false, and no sweep's op moved.
+After a first op that holds, each sweep starts from a `reset`, which repeats that op. An ac analysis that follows another analysis takes its op from the state that analysis left: in the first form of the benches, which swept straight after the op, 8 of the 60 voltage-loop runs of a clean-clone sign-off (`.ci/run` on commit 2bbbbae) printed no crossing, and the current loop at ss_cold and 1 mA read -139 dB at 100 Hz on another run. After the damped op, which a reset would lose, the sweeps go on from its state instead. Each sweep reads its own op back, through a B source that multiplies VOUT or the VIN current by a unit ac source, and a sweep whose op lies more than 10 uV or 10 nA from the judged one leaves the run without a margin. In the runs below, made with the first two attempts only, 16 of the 120 ops took the damped attempt, none stayed false, and no sweep's op moved.
 
 ### False points
 
@@ -331,7 +333,7 @@ CI must end within 60 minutes on two cores, and the target is 40 minutes for wha
 
 ### With the loop probes
 
-The loop probes and the reduced netlists change the budget below. Measured with `signoff sim` on six busy cores on the work tree of commit 25cecb1, a probe run takes 7.2 s on average (120 runs, 859 s in all), a dc run with the damped op on the reduced netlist 4.2 s (180 runs, 754 s), and a step run on the reduced netlist 52 s (20 runs, 1,034 s), against 7.9 s and 118 s for dc and step runs on the full netlist in the clean-clone run of commit 2bbbbae on two cores.
+Measured with `signoff sim` on six busy cores on the work tree of commit 25cecb1, a probe run on the reduced core takes 7.2 s on average (120 runs, 859 s in all). The clean-clone run of commit 2afaa1d on two cores, with both netlists reduced, took 1,783 s in all, of which the spec check took 1,154 s. The run with the full `verdrop_ldo` is slower by the dc and step benches' share.
 
 ### Today
 
@@ -392,7 +394,7 @@ These are the open results of the benches and checks above for the second circui
 - No step train settles, and a re-step 100 ns to 1 us after a release dips up to 818 mV, because MPD pulls P far below its rest level and the floor clamp holds it only near FL less a standard threshold (review finding H5). The step rows and the two step faults stay open.
 - On the extraction the current loop has 25.5 to 42.0 degrees at IL = 0 and 300 pF at every corner, negative margins at 20 uA and 300 pF at sf_cold and ss_cold, and less than 45 degrees at every load at ss_cold with 300 pF (see Loop probes), so the iloop_pm row and the short_ra fault stay open. A second RZ segment mended IL = 0 and broke 5 mA on the schematic of an earlier form, so the compensation must follow the load.
 - At ss_cold and 2.0 V a power-up at light load keeps a ripple of up to 9.7 mV peak to peak in the read window (1 mA in the run above; 12.4 mV at 0.1 mA in an earlier run of the same circuit), a limit cycle of the current loop at light load and cold. VOUT stays inside the window.
-- The op of the extraction is fragile. With plain source stepping 24 of the 180 dc runs fell back to a power-up and 2 mismatch runs were voided. The damped op of the dc bench removes both on this extraction, but damping did not converge at ss_cold on the core's reduced extraction, so the loop probes take it only as a second attempt and the step bench not at all (see Operating point).
+- The op of the extraction is fragile. With plain source stepping 24 of the 180 dc runs fell back to a power-up and 2 mismatch runs were voided. The damped op of the dc bench removes both on this extraction, but damping did not converge at ss_cold on the core's reduced extraction and under the half_pass_fingers fault on a reduced `verdrop_ldo`, so the loop probes take it only as a second attempt, `verdrop_ldo` is not reduced, and the step bench keeps plain source stepping (see Operating point and Extracted netlist for the benches).
 - The reviewer of c1h found a second dc point at the cold corners at 5 mA with P at VIN (H7). Ops from five initial guesses with `.nodeset` on an earlier form of the build (the comparator copy at 0.7 um and the smaller error amplifier) gave only the regulating point at ss_cold and sf_cold, 1.6 and 2.0 V, but the same guesses also gave only that point on c1h, so they do not show that the second point is gone, and the built form was not tried.
 - The start-up takes 36 to 56 us against the 5 us stretch bar, because the error amplifier slews C_G with about 0.1 uA.
 - The sizing model's built form follows both loops on the schematic at every corner, but not the extracted current loop at tt, ss_cold and sf_cold, which crosses on a resonance near 0.9 MHz that the model does not contain (`doc/sizing.md`, `open:sizing:prediction`).
