@@ -17,7 +17,7 @@ from verdrop.spice import ROOT, SimulationError
 CASES = Path(__file__).resolve().parent / "cases"
 LOAD = CASES / "standin_cload.spice"
 SHOWN = ("op_vout_v", "op_iq_ua", "largest_node_v", "op_attempts", "false_point", "dc_gain_db", "ugf_hz", "pm_deg",
-         "crossings_180", "conditional", "gm_db", "gm_hz")
+         "crossings_180", "conditional", "gm_db", "gm_hz", "sweep_op_moved_mv", "sweep_op_moved_ua")
 
 # Stand-in loop gains as written in tests/cases/loop_*.spice: the gain, the poles and the
 # (zero, pole) pairs, in Hz
@@ -409,3 +409,18 @@ def test_phase_touching_180_degrees_counts_alike_from_either_side():
     below = loopread.figures(*response([(1, -3, -190), (10, -4, -180), (100, -5, -190)]))
     print(f"from above: {above}\nfrom below: {below}")
     assert above["crossings_180"] == below["crossings_180"]
+
+
+# a sweep whose op is not the judged one
+
+@pytest.mark.parametrize("case, moved_mv, moved_ua, false", [("inside", 0.009, 0.009, 0),
+                                                             ("outside_v", 0.011, 0.0, 1),
+                                                             ("outside_i", 0.0, 0.011, 1)])
+def test_sweep_whose_op_moved_gives_no_margin(case, moved_mv, moved_ua, false, tmp_path):
+    figures = probe("iloop", f"sweep_moves_{case}", tmp_path)
+    assert figures["op_attempts"] == 1
+    assert figures["sweep_op_moved_mv"] == pytest.approx(moved_mv, abs=2e-4)
+    assert figures["sweep_op_moved_ua"] == pytest.approx(moved_ua, abs=2e-4)
+    assert figures["false_point"] == false
+    assert (tmp_path / "false_point.txt").is_file() == bool(false)
+    assert ("pm_deg" in figures) == (not false)
