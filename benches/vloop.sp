@@ -20,12 +20,13 @@ bopi sweep_iin 0 v = -i(vin) * v(unit)
 
 * The op comes from source stepping, as in the dc bench. Plain source stepping left a
 * res_xhigh_po segment on the false branch of its body expression, with ladder nodes near 1e10 V,
-* in 35 of the dc bench's 180 ops, and with Newton steps held to 10 V a node (nodedamping) it did
-* not always converge on the core's reduced extraction. A false op is therefore taken again,
-* damped from the state it left, and then from a reset with shunts of 1 POhm and 1 TOhm, because
-* a damped op from a reset ended in an error at ss_cold. Which point each form finds follows the
-* order of the extracted netlist, and at ss_cold and 2 mA the 1 POhm shunt held where 10 and
-* 100 TOhm did not.
+* in 35 of the dc bench's 180 ops. A false op is therefore taken again from a reset with shunts
+* of 1 POhm, 1 TOhm, 100 TOhm and 10 POhm, and last with Newton steps held to 10 V a node
+* (nodedamping) from the state the false op left. The damped op comes last because on the
+* core's reduced extraction it ended in an ngspice error at ss_cold, which voids a run, from a
+* reset and from the state a false op left alike. Which point each form finds follows the order
+* of the extracted netlist: at ss_cold and 0.2 mA on one extraction only the 100 TOhm and
+* 10 POhm shunts held.
 .options noopiter gminsteps=0 rshunt=1e13
 .param vnom=1.2
 .csparam vnom=vnom il={iload}
@@ -33,19 +34,28 @@ bopi sweep_iin 0 v = -i(vin) * v(unit)
 .control
 * An op outside 1.2 V +-5%, with a node beyond 10 V or with current fed back into VIN, is not
 * the regulating point and gives no margin.
+set shunt = 1e13
 set false_point = 1
 set attempt = 0
-while ($false_point eq 1) and ($attempt lt 4)
+while ($false_point eq 1) and ($attempt lt 6)
   if $attempt eq 1
-    option nodedamping=1
+    set shunt = 1e15
   end
   if $attempt eq 2
-    reset
-    option rshunt=1e15
+    set shunt = 1e12
   end
   if $attempt eq 3
+    set shunt = 1e14
+  end
+  if $attempt eq 4
+    set shunt = 1e16
+  end
+  if ($attempt gt 0) and ($attempt lt 5)
     reset
-    option rshunt=1e12
+    option rshunt=$shunt
+  end
+  if $attempt eq 5
+    option nodedamping=1
   end
   op
   set op_plot = $curplot
@@ -73,44 +83,34 @@ echo "op_attempts = $attempt"
 * Each sweep starts from a reset with the options of the op that held, because an ac analysis
 * that follows another analysis takes its op from that state and ended on another point
 * (ss_cold, 1 mA). After the damped op that went on from a false one, which a reset would lose,
-* the sweeps go on from its state instead. A sweep whose op is not the
-* one judged above, by more than
-* 10 uV in VOUT or 10 nA in Iq, leaves the run without a margin. 100 points a decade hold the margin within
-* 0.5 degrees of 200 points at the current loop's resonance near its crossing (tt, 1.8 V, 5 mA,
-* 50 pF). verdrop.regulator.loopread reads the written loop gain after the run.
+* the sweeps go on from its state instead. A sweep whose op is not the one judged above, by
+* more than 10 uV in VOUT or 10 nA in Iq, leaves the run without a margin. 100 points a decade
+* hold the margin within 0.5 degrees of 200 points at the current loop's resonance near its
+* crossing (tt, 1.8 V, 5 mA, 50 pF). verdrop.regulator.loopread reads the written loop gain after
+* the run.
 shell rm -f response.txt false_point.txt
 if $false_point eq 0
-  if $attempt eq 2
+  if $attempt eq 6
     alter @vz[acmag] = 1
   else
     alterparam vinj=1
     alterparam iinj=0
     reset
-    if $attempt eq 3
-      option rshunt=1e15
-    end
-    if $attempt eq 4
-      option rshunt=1e12
-    end
+    option rshunt=$shunt
   end
   ac dec 100 100 1g
   let tv = -v(vout) / v(vsense)
   let moved_v = abs(real(v(sweep_vout)[0]) - {$op_plot}.op_vout_v)
   let moved_i = abs(real(v(sweep_iin)[0]) * 1e6 - il * 1e6 - {$op_plot}.op_iq_ua)
   set vplot = $curplot
-  if $attempt eq 2
+  if $attempt eq 6
     alter @vz[acmag] = 0
     alter @iz[acmag] = 1
   else
     alterparam vinj=0
     alterparam iinj=1
     reset
-    if $attempt eq 3
-      option rshunt=1e15
-    end
-    if $attempt eq 4
-      option rshunt=1e12
-    end
+    option rshunt=$shunt
   end
   ac dec 100 100 1g
   let ti = i(vz) / (1 - i(vz))

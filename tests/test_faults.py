@@ -44,7 +44,7 @@ def test_m5_single_unit_keeps_two_m5_fingers(tmp_path):
     fingers = devices(netlist, "Xm2_OUT", r"^Xm2_OUT\d+ P B VIN VIN ")
     built = devices((ROOT / "designs" / "ldo" / "verdrop_ldo_core.spice").read_text(), "Xm2_OUT", r" P B VIN VIN ")
     print(f"M5 fingers: {len(fingers)} with the fault, {len(built)} built")
-    assert len(built) == 16 and len(fingers) == 2
+    assert len(built) == 6 and len(fingers) == 2
 
 
 def test_no_gate_floor_leaves_no_clamp(tmp_path):

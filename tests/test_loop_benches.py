@@ -214,7 +214,7 @@ def test_op_outside_the_window_gives_no_margin(bench, case, vout, false, tmp_pat
     figures = guarded(bench, case, tmp_path)
     assert figures["op_vout_v"] == pytest.approx(vout, abs=1e-6)
     assert figures["false_point"] == false
-    assert figures["op_attempts"] == 1 + 3 * false
+    assert figures["op_attempts"] == 1 + 5 * false
     assert (tmp_path / "false_point.txt").is_file() == bool(false)
     assert (tmp_path / "response.txt").is_file() != bool(false)
     assert ("pm_deg" in figures) == (not false)

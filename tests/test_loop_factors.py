@@ -268,19 +268,19 @@ def test_built_counts_by_hand():
     form = loops.read_built()
     p = form.proposal
     print(form)
-    assert (p.pass_fingers, p.f1, p.f2, p.sensor_fingers, p.ms1_fingers) == (40, 8, 8, 2, 4)
-    assert p.ra == pytest.approx(4 * 99989, rel=1e-4) and p.rb == pytest.approx(3 * 99989, rel=1e-4)
+    assert (p.pass_fingers, p.f1, p.f2, p.sensor_fingers, p.ms1_fingers) == (40, 8, 3, 2, 4)
+    assert p.ra == pytest.approx(5 * 99989, rel=1e-4) and p.rb == pytest.approx(3 * 99989, rel=1e-4)
     assert p.rz == pytest.approx(99989, rel=1e-4) and p.beta == 0.5
     assert p.mirror2 == "plong" and p.pulldown_ratio == 0.0
 
     # one PB unit: 0.6 V over 12 segments shared by 5 units, 0.1 uA; IA0 is 17 units
     assert p.ia0 == pytest.approx(17 * 0.6 / (12 * 99989.3) / 5, rel=1e-6)
-    assert p.rest_sink == pytest.approx(0.1e-6, rel=1e-3) and p.ea_tail == pytest.approx(0.2e-6, rel=1e-3)
+    assert p.rest_sink == pytest.approx(0.05e-6, rel=1e-3) and p.ea_tail == pytest.approx(0.2e-6, rel=1e-3)
     assert (form.cg_units, form.cz_units) == (3, 2)
 
 
 @pytest.mark.parametrize("change, says", [
-    (lambda text: text.replace('unit = "plong"\ncount = 8', 'unit = "punit"\ncount = 8'), "group m2"),
+    (lambda text: text.replace('unit = "plong"\ncount = 3', 'unit = "punit"\ncount = 3'), "group m2"),
     (lambda text: text + "\n[[group]\n", "cannot read"),
     (lambda text: text.replace('name = "rest"', 'name = "rest_sink"'), "no group rest"),
 ])
@@ -337,7 +337,7 @@ def test_unknown_bench_or_corner_fails():
 
 def test_placement_without_a_count_fails(tmp_path):
     path = tmp_path / "ldo.toml"
-    path.write_text(loops.BUILT.read_text().replace('unit = "plong"\ncount = 8', 'unit = "plong"'))
+    path.write_text(loops.BUILT.read_text().replace('unit = "plong"\ncount = 3', 'unit = "plong"'))
     with pytest.raises(loops.PredictionError, match="cannot read a count") as error:
         loops.read_built(path)
     print(error.value)

@@ -7,8 +7,10 @@ LOAD = ROOT / "designs" / "primitives" / "verdrop_cload.spice"
 VREF = 0.6
 
 # Newton from the all-zero guess can land on a false point with FB hundreds of volts off,
-# because of the voltage term in the res_xhigh_po body; skip the op iteration and step gmin.
-OPTIONS = ".options reltol=1e-5 abstol=1e-13 gmin=1e-15 noopiter"
+# because of the voltage term in the res_xhigh_po body, and gmin stepping landed there too at
+# tt, 1.6 V and 5 mA. Skip both and take the op from source stepping with each Newton step held
+# to 10 V a node, as the dc bench does.
+OPTIONS = ".options reltol=1e-5 abstol=1e-13 gmin=1e-15 noopiter gminsteps=0 nodedamping=1"
 
 
 def header(corner, vin, core=CORE):

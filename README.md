@@ -64,4 +64,4 @@ Extraction cannot see a guard ring or a dummy, so `python3 -m verdrop.rules FILE
 
 Signoff plants each fault in a copy of the project and checks that the named command fails.
 
-Three more patches are written and compile (`tests/test_faults.py`), but have no `[[fault]]` entry yet, because the row each must fail still fails on the clean design (`signoff/pending`): `short_ra` joins node A to VSS and must fail `spec:iloop_pm`, `m5_single_unit` keeps one M5 unit of eight and must fail `spec:undershoot`, and `no_gate_floor` removes the floor clamp and must fail `spec:undershoot` on a re-step after a release.
+Three more patches are written and compile (`tests/test_faults.py`), but have no `[[fault]]` entry yet, because the row each must fail still fails on the clean design (`signoff/pending`): `short_ra` joins node A to VSS and must fail `spec:iloop_pm`, `m5_single_unit` keeps one M5 unit of three and must fail `spec:undershoot`, and `no_gate_floor` removes the floor clamp and must fail `spec:undershoot` on a re-step after a release.
