@@ -193,7 +193,7 @@ their figures.
      - The dc bench at fs_hot, IL = 0, gives the total Iq only. Built in
        commit 6f20af6 with an lvt mirror 2 and a rest sink that takes M5's
        leakage: Iq at fs_hot and IL = 0 is 7.47 to 7.70 uA on the extraction
-       (sign-off run, regulator document, Figures of the second circuit).
+       (sign-off run of that commit).
        The split by branch is made only at tt and 1.6 V (its Circuit table),
        not at fs_hot.
    * - R11
@@ -703,8 +703,9 @@ c1h was built with the changes listed under The built form in the load-step
 study. The table gives the state of each finding of the review of the chosen
 step circuit after the build, and the findings that the build itself made.
 Runs named "sign-off" are ``signoff run signoff/ldo.toml`` on the extraction
-of commit 6f20af6, described in the regulator's document, section Figures of
-the second circuit.
+of commit 6f20af6. The regulator's document, section Figures of the built
+circuit, gives their ranges beside those of the present circuit, which row
+B5 describes.
 
 .. list-table:: Findings after the build
    :header-rows: 1
@@ -784,6 +785,12 @@ the second circuit.
        ripple.
      - minor
      - Sign-off, dc bench (``ripple_mv``).
+   * - B5
+     - At ss_cold, 1.6 V, 6 of 100 samples did not regulate: P's drive with
+       the sensor off was a small difference. Mended: RA 5 segments, M5 3
+       units, one rest finger.
+     - pass
+     - Sign-off, row vout_mc_cold.
 
 Status
 ------

@@ -13,22 +13,22 @@
 
 ## Circuit
 
-The circuit is the second form of the current amplifier, the one chosen by the load-step study (`doc/step_study.md`, candidate c1h) and built with the changes listed under The built form there. Every device from VOUT back to P is lvt. The first circuit, with a `pfet_01v8` mirror 2 and MS3 as the only pull-down of P, is kept in the study as `designs/ldo/study/c0_first.toml`, and the Figures below that name it are its own.
+The circuit is the second form of the current amplifier, the one chosen by the load-step study (`doc/step_study.md`, candidate c1h), built with the changes listed under The built form there and rebalanced for its drive at the cold corners (see Drive of P with the sensor off). Every device from VOUT back to P is lvt. The first circuit, with a `pfet_01v8` mirror 2 and MS3 as the only pull-down of P, is kept in the study as `designs/ldo/study/c0_first.toml`, and the Figures below that name it are its own.
 
-Currents at rest are from a power-up of the schematic at tt, 1.6 V and IL = 0 (a scratch deck that saves each finger's drain current 200 us after a 1 us VIN ramp, on the work tree of commit 6f20af6, not kept), where VOUT is 1.2001 V, P 0.936 V, D 1 mV and Iq 6.51 uA.
+Currents at rest are from an op of the schematic at tt, 1.6 V and IL = 0 with the dc bench's op options (a scratch deck that prints each group's drain current, on the netlist of commit 0013897, not kept), where VOUT is 1.2000 V, P 0.941 V, D 1.5 mV and Iq 6.74 uA.
 
 | Group | Devices | Current at rest, tt, 1.6 V | Role |
 |---|---|---|---|
-| `mp` | pass array, 40 native fingers of 5/0.5 um | 1.63 uA | follower from P to VOUT |
+| `mp` | pass array, 40 native fingers of 5/0.5 um | 1.85 uA | follower from P to VOUT |
 | `div` | 12 segments, FB after 6 | 1.0 uA | beta = 0.5 |
-| `ms` | 2 fingers of pfet_01v8_lvt 1.0/0.5 um, source and well on ISENSE, gate G | 0.61 uA | sensor |
-| `ms12` | nfet_01v8_lvt pair, MS1 diode and MS2, 4 fingers of 0.5/1.0 um each | 0.61 and 0.60 uA | MS2 takes the sensor current from node A |
-| `m1`, `ra` | nfet_01v8_lvt mirror, 8 units of 1.0/1.0 um, and RA of 4 segments | M1 0.12 uA, M2 1.19 uA | mirror 1, A to B |
-| `m2`, `rb` | pfet_01v8_lvt mirror, M4 one unit and M5 eight units of 2.0/4.0 um in 1/4 um fingers, and RB of 3 segments | M4 11 nA, M5 92 nA | mirror 2, B to P |
-| `rest` | 2 fingers of nfet_01v8_lvt 1/4 um from the NA bias line | 92 nA | rest sink of P, takes M5's current and its leakage at 125 C |
-| `msp`, `pdt`, `mpd` | comparator: a sensor copy of pfet_01v8_lvt 1/2 um against a sink of 6 fingers of nfet_01v8_lvt 2/4 um from NA, driving 2 nfet_01v8_lvt 1/1 um fingers from P to VSS | MSP 16 nA, MPD off | pull-down of P after a release, off at rest |
+| `ms` | 2 fingers of pfet_01v8_lvt 1.0/0.5 um, source and well on ISENSE, gate G | 0.83 uA | sensor |
+| `ms12` | nfet_01v8_lvt pair, MS1 diode and MS2, 4 fingers of 0.5/1.0 um each | 0.83 and 0.81 uA | MS2 takes the sensor current from node A |
+| `m1`, `ra` | nfet_01v8_lvt mirror, M2 one unit and M3 eight units of 1.0/1.0 um, and RA of 5 segments | M2 0.12 uA, M3 1.25 uA | mirror 1, A to B |
+| `m2`, `rb` | pfet_01v8_lvt mirror, M4 one unit and M5 three units of 2.0/4.0 um in 1/4 um fingers, and RB of 3 segments | M4 15 nA, M5 46 nA | mirror 2, B to P |
+| `rest` | 1 finger of nfet_01v8_lvt 1/4 um from the NA bias line | 46 nA | rest sink of P, takes M5's current and its leakage at 125 C |
+| `msp`, `pdt`, `mpd` | comparator: a sensor copy of pfet_01v8_lvt 1/2 um against a sink of 6 fingers of nfet_01v8_lvt 2/4 um from NA, driving 2 nfet_01v8_lvt 1/1 um fingers from P to VSS | MSP 24 nA, MPD off | pull-down of P after a release, off at rest |
 | `rz`, `cz` | 1 segment and 2 stacked MIM units to VSS | none | lead network at P |
-| `eapair`, `ean1`, `ean2`, `eap` | pfet_01v8_lvt input pair in 1/2 um fingers, 8 um2 a side (FB on A, VREF on B), and 1:1 mirrors in 2/4 um fingers | 0.1 uA a side | symmetrical OTA |
+| `eapair`, `ean1`, `ean2`, `eap` | pfet_01v8_lvt input pair in 1/2 um fingers, 16 um2 a side (FB on A, VREF on B), and 1:1 mirrors in 2/4 um fingers | 0.1 uA a side | symmetrical OTA |
 | `eacn`, `eacn1`, `eacp`, `cpt`, `cpb`, `cps` | cascodes of 1.0/1.0 um and their PMOS bias | 0.1 uA | cascoded output at G |
 | `cg` | 3 stacked MIM units to VSS, 7.5 pF | none | dominant pole of the voltage loop |
 | `ia0` | 34 fingers of pfet_01v8_lvt 1.0/2.0 um from PB | 1.82 uA | IA0 into node A |
@@ -37,11 +37,30 @@ Currents at rest are from a power-up of the schematic at tt, 1.6 V and IL = 0 (a
 
 The bias generator holds a tap X of a 14-segment ladder at VREF with a PMOS pair, so each bias unit carries VREF / 1.2 MOhm / 5 = 0.1 uA, and the top of the same ladder (0.70 to 0.77 V) biases the NMOS cascodes of the error amplifier. The `start` device pulls the PB line down while X sits below VREF and is off at rest. Without it a VIN ramp left the generator off.
 
-Against the first circuit, the rest sink from NA holds both mirrors on at IL = 0, so P moves within tens of nanoseconds of a load edge instead of 30 to 40 ns, and it takes what M5 supplies, including M5's leakage at 125 C, which a `pfet_01v8` mirror 2 was used to avoid. The comparator pulls P down only once the sensor copy MSP passes the sink PDT, so it has no small-signal gain at rest. Its copy is long (L = 2 um), because with L = 0.7 um the copy sat near the threshold at 5 mA and a load step at 1.8 and 2.0 V with 300 pF set off a limit cycle through MPD (850 mV peak to peak at tt and 2.0 V in a scratch deck on the schematic). The clamp is the only standard-threshold device and is off the signal path: it is the gate floor, and an lvt follower leaked 4.2 nA into P at ff_hot. The error amplifier is a symmetrical OTA with cascodes on both output stacks. Its input pair and mirrors were made larger than in the first circuit because they set the spread of VOUT under mismatch (The built form, in `doc/step_study.md`).
+Against the first circuit, the rest sink from NA holds both mirrors on at IL = 0, so P moves within tens of nanoseconds of a load edge instead of 30 to 40 ns, and it takes what M5 supplies, including M5's leakage at 125 C, which a `pfet_01v8` mirror 2 was used to avoid. The comparator pulls P down only once the sensor copy MSP passes the sink PDT, so it has no small-signal gain at rest. Its copy is long (L = 2 um), because with L = 0.7 um the copy sat near the threshold at 5 mA and a load step at 1.8 and 2.0 V with 300 pF set off a limit cycle through MPD (850 mV peak to peak at tt and 2.0 V in a scratch deck on the schematic). The clamp is the only standard-threshold device and is off the signal path: it is the gate floor, and an lvt follower leaked 4.2 nA into P at ff_hot. The error amplifier is a symmetrical OTA with cascodes on both output stacks. Its input pair and mirrors were made larger than in the first circuit because they set the spread of VOUT under mismatch (The built form, in `doc/step_study.md`), and the pair was doubled again to 16 um2 a side, which took the standard deviation of VOUT from 17.4 to 13.9 mV over 100 samples on the schematic at tt, 2.0 V and 5 mA (`signoff sim ... dc --schematic --samples 100` of scratch copies of the placement description).
+
+### Drive of P with the sensor off
+
+When VOUT dips far, G rails at VIN and the sensor is off, so the pull-up of P is the largest output of the current amplifier. Node A then gets IA0 less the current of RA at the diode's voltage, node B gets F1 times that less the current of RB at M4's voltage, and M5 must still exceed the rest sink. Both resistor currents grow at -40 C while IA0, made from VREF and a resistor, does not. With RA at 4 segments, 8 M5 units and 2 rest fingers, RA took about 82% of IA0 at ss_cold and 1.6 V, so the 5% spread of IA0 between mismatch samples became about 20% at the diode of mirror 1, and in some samples P could not reach the level that the pass array needs. RA of 5 segments leaves more of IA0 to the diode.
+
+Each way to widen that margin also raises the current amplifier's small-signal gain at rest, and the current loop at sf_cold from 0.2 to 5 mA already crosses 0 dB on a plateau a few dB above it. That gain follows the rest sink, and the rest sink must stay above the leakage of M5 at fs_hot, where M5 idles at VSG near 0. M5 and the rest sink are therefore cut together, to 3 units and 1 finger, which lowers the gain at rest by about 6 dB (the loop gain at 1 MHz on the schematic) and keeps M5's leakage under the rest sink. In the scratch op of fs_hot, 1.6 V and IL = 0, M4 carries 8.0 nA now against 3.3 nA before, so the mirror, not the leakage, still sets what M5 gives. One rest finger against 8 M5 units let the leakage pass the rest sink there, and the comparator then held P with 14.8 uA of Iq. RB and IA0 were tried as well, and each cost more current-loop margin for the same drive.
+
+The table gives the net current into P at P = 1.0 V with G held at VIN and VOUT at 1.2 V, from a scratch deck on the schematic with the kit's mismatch models and seeds 1 to N (not kept), on the netlists of commit 380022b (before) and 0013897 (now). The rest sink is 88 nA before and 44 nA now.
+
+| Corner | VIN | Samples | Before: mean, least | Before: not positive | Now: mean, least | Now: not positive |
+|---|---|---|---|---|---|---|
+| tt | 1.6 V | 100 | 20.0 uA, 5.6 uA | 0 | 8.6 uA, 4.8 uA | 0 |
+| ss_cold | 1.6 V | 200 | 3.2 uA, -0.08 uA | 9 | 4.1 uA, 0.97 uA | 0 |
+| ss_cold | 2.0 V | 100 | 5.5 uA, 0.08 uA | 0 | 5.6 uA, 2.0 uA | 0 |
+| sf_cold | 1.6 V | 100 | 7.3 uA, 0.52 uA | 0 | 5.8 uA, 2.0 uA | 0 |
+| fs_hot | 1.6 V | 100 | 20.2 uA, 6.2 uA | 0 | 12.7 uA, 9.0 uA | 0 |
+| ff_hot | 2.0 V | 100 | 30.7 uA, 11.4 uA | 0 | 17.4 uA, 12.5 uA | 0 |
+
+The least drive now is 22 times the rest sink at ss_cold and 1.6 V, where it was below zero in 9 of 200 samples. The full drive at tt and the hot corners is lower than before, because M5 has 3 units instead of 8, and the first edge of the step train dips no deeper for it (see Figures of the built circuit).
 
 ## Layout
 
-The placement description packs the groups in five rows: the pass array, mirror 2, the sensor, the comparator copy and the floor source at the bottom, with the pass array at the left where VIN and VOUT enter; then IA0 and the bias mirrors; the error amplifier's pair and PMOS side with the threshold and rest sinks and MS1 and MS2; mirror 1, the floor, the pull-down, the bias loads and the NMOS mirrors; and the ladders with C_Z and C_G across the top. VIN and VOUT run on 2 um met4 tracks. `signoff run signoff/ldo.toml` passes drc, lvs and pex (with wire resistance) on both cells and prints 11,560 um2 for the core and 11,735 um2 for `verdrop_ldo`, against the 12,000 um2 bar, on the work tree of commit 6f20af6. The first circuit's layout was 11,632 um2 in eight rows. The compensation MIMs are not placed over the transistor rows: the compiler routes on met3 stubs and met4 tracks, which the stacked MIM's met3, met4 and met5 plates would block, so C_G was cut from four units to three instead (see The built form in `doc/step_study.md`).
+The placement description packs the groups in five rows: the pass array, mirror 2, the error amplifier's input pair, the sensor, the comparator copy and the floor source at the bottom, with the pass array at the left where VIN and VOUT enter; then IA0 and the bias mirrors; the error amplifier's PMOS side with the threshold and rest sinks and MS1 and MS2; mirror 1, the floor, the pull-down, the bias loads and the NMOS mirrors; and the ladders with C_Z and C_G across the top. VIN and VOUT run on 2 um met4 tracks. `signoff run signoff/ldo.toml` passes drc, lvs and pex (with wire resistance) on both cells and prints 11,560 um2 for the core and 11,735 um2 for `verdrop_ldo`, against the 12,000 um2 bar, on the work tree of commit 6f20af6. The first circuit's layout was 11,632 um2 in eight rows. The compensation MIMs are not placed over the transistor rows: the compiler routes on met3 stubs and met4 tracks, which the stacked MIM's met3, met4 and met5 plates would block, so C_G was cut from four units to three instead (see The built form in `doc/step_study.md`).
 
 ## Extracted netlist for the benches
 
@@ -98,6 +117,8 @@ The dc bench now holds every Newton step of its op to 10 V a node (`.options nod
 
 `vout_v` and `iq_ua` are printed only when the mean moved by at most 1 mV, so a point that the op found but that the circuit leaves still drifts and leaves the rows missed.
 
+The dc bench serves five rows. vout and iq run at every corner, vout_mc and iq_mc run 30 mismatch samples at tt, and vout_mc_cold (a row of `signoff/ldo.toml`, not of the locked limits) runs 30 samples at ss_cold and VIN 1.6 V at IL = 0 and 5 mA, because the drive of P with the sensor off is smallest there. On the former circuit that row failed at samples 2, 3, 10 and 17, which ended near 0.8 V at IL = 0 and near 0.45 V at 5 mA with the error amplifier railed, and over 100 samples 6 failed at IL = 0 and 7 at 5 mA (`signoff sim signoff/ldo.toml dc --corner ss_cold --samples 100 --at vdd=1.6 --at iload=0,5e-3` on the extraction of commit 380022b).
+
 ### step
 
 `benches/step.sp` loads VOUT with `verdrop_cload` at `cload` and drives the train written as a table in the deck: 12 us after the op a 0 to 5 mA edge from rest, a release after 12 us, a second edge after another 12 us, then re-steps at 100 ns, 300 ns, 1 us and 5 us after the end of a release, each held for 12 us, and a last release. Every edge takes 100 ns. The dc values are the mean of VOUT over the 2 us before the first edge (no load) and before the first release (5 mA), and every deviation is taken from the dc value of the load before its edge. A checked window has settled when VOUT lies within 2 mV of the dc value of its new load for its last 2 us, and the op must have held within 2 mV for the 10 us before the first edge. The windows after each rising edge, after the first release and after the last release are checked. The windows keep their 12 us, twice the 5 us drain time of a release at IL = 0 and 300 pF plus the 2 us of the settling rule, because the present circuit needs all of it after a rising edge (5 to 10.5 us to the last sample outside the band after the first edge).
@@ -139,9 +160,9 @@ The dip after an edge bottoms out about 35 ns after the edge starts. The deck ru
 | `conditional` | the number of those crossings below `ugf_hz` where the gain is still above 0 dB |
 | `op_vout_v`, `op_iq_ua`, `largest_node_v`, `op_attempts`, `false_point` | the op that both sweeps repeat, see below |
 
-The crossings are interpolated on log frequency between the two points around them. The op comes from source stepping, as in the dc bench, and is judged before the sweeps. An op with VOUT outside 1.2 V +-5%, a node beyond 10 V or current fed back into VIN is false. It is taken again, up to three times: with `nodedamping`, which holds every Newton step to 10 V a node, from the state the false op left, and then from a `reset` with a shunt of 1 POhm and of 1 TOhm in place of 10 TOhm. A fourth false op leaves the run without a margin. In a sweep of scratch op decks at the 180 points of the dc rows on the full extraction of `verdrop_ldo`, with sign-off's settings, plain source stepping ended false in 35 runs (VOUT from 0.443 to 121 V) and the damped form in none. On the reduced extraction of the core, however, the damped form did not converge from a reset at ss_cold at 1 and 2 mA, and ended in an ngspice error, which voids a run. Which point each form finds follows the order of the extracted netlist, which Magic writes differently on every run. In the clean-clone run of commit 2afaa1d the first two forms were false at ss_cold and 2 mA at both breaks and both CL, and the 1 POhm shunt then held at all four (scratch reruns of those decks).
+The crossings are interpolated on log frequency between the two points around them. The op comes from source stepping, as in the dc bench, and is judged before the sweeps. An op with VOUT outside 1.2 V +-5%, a node beyond 10 V or current fed back into VIN is false. It is taken again, up to five times: from a `reset` with a shunt of 1 POhm, 1 TOhm, 100 TOhm and 10 POhm in place of 10 TOhm, and last with `nodedamping`, which holds every Newton step to 10 V a node, from the state the false op left. A sixth false op leaves the run without a margin. In a sweep of scratch op decks at the 180 points of the dc rows on the full extraction of `verdrop_ldo`, with sign-off's settings, plain source stepping ended false in 35 runs (VOUT from 0.443 to 121 V) and the damped form in none. On the reduced extraction of the core, however, the damped form ended in an ngspice error at ss_cold, which voids a run: from a reset at 1 and 2 mA on an extraction of the former circuit, and from the state of a false op at 20 uA and 0.2 mA on the first extraction of the present one, where only the 100 TOhm and 10 POhm shunts then held at 0.2 mA. Which point each form finds follows the order of the extracted netlist, which Magic writes differently on every run. In the clean-clone run of commit 2afaa1d the first two forms were false at ss_cold and 2 mA at both breaks and both CL, and the 1 POhm shunt then held at all four (scratch reruns of those decks).
 
-After a first op that holds, each sweep starts from a `reset`, which repeats that op. An ac analysis that follows another analysis takes its op from the state that analysis left: in the first form of the benches, which swept straight after the op, 8 of the 60 voltage-loop runs of a clean-clone sign-off (`.ci/run` on commit 2bbbbae) printed no crossing, and the current loop at ss_cold and 1 mA read -139 dB at 100 Hz on another run. After the damped op, which a reset would lose, the sweeps go on from its state instead. Each sweep reads its own op back, through a B source that multiplies VOUT or the VIN current by a unit ac source, and a sweep whose op lies more than 10 uV or 10 nA from the judged one leaves the run without a margin. In the runs below, made with the first two attempts only, 16 of the 120 ops took the damped attempt, none stayed false, and no sweep's op moved.
+After a first op that holds, each sweep starts from a `reset`, which repeats that op. An ac analysis that follows another analysis takes its op from the state that analysis left: in the first form of the benches, which swept straight after the op, 8 of the 60 voltage-loop runs of a clean-clone sign-off (`.ci/run` on commit 2bbbbae) printed no crossing, and the current loop at ss_cold and 1 mA read -139 dB at 100 Hz on another run. After the damped op, which a reset would lose, the sweeps go on from its state instead. Each sweep reads its own op back, through a B source that multiplies VOUT or the VIN current by a unit ac source, and a sweep whose op lies more than 10 uV or 10 nA from the judged one leaves the run without a margin. In the sign-off run under Figures of the built circuit, 10 of the 120 ops took more than one attempt, none stayed false, and no sweep's op moved.
 
 ### False points
 
@@ -151,76 +172,78 @@ The res_xhigh_po body model of the kit loses resistance above some 90 V across a
 
 The measurement statements of the three decks are held by `tests/test_bench_statements.py`, which runs the decks in plain ngspice on stand-in regulators whose VOUT follows a written waveform (`tests/cases/dc_*.spice`, `step_*.spice` and `startup_*.spice`). Each limit of a deck's own rules has a case just inside and just past it, the worst of two unequal deviations is taken in both orders, and a garbled waveform and a missing cell fail the run. `tests/test_regulator.py` holds the dc bench against its former power-up form (`tests/cases/dc_powerup.sp`) on the schematic at one point of each corner, within 0.5 mV in VOUT and 1% in Iq.
 
-## Figures of the second circuit
+## Figures of the built circuit
 
-The figures below are from one `signoff run signoff/ldo.toml` on the work tree of commit 6f20af6 on eight cores, with an intermediate form of the dc bench that scanned a 1 ps transient's op first (see Operating point). The step and start-up benches are those of the commit, and the dc bench of the next commit differs only in how it takes the op. The own extraction of `verdrop_ldo` was simulated with each corner's process, temperature and passives.
+The figures below are from one `signoff run signoff/ldo.toml -j 7` on the work tree of commit 0013897, which simulated the own extraction of `verdrop_ldo`, and the reduced extraction of the core for the loop probes, with each corner's process, temperature and passives. The former figures, of the same circuit with RA at 4 segments, 8 M5 units, 2 rest fingers and the smaller input pair, are given beside them where they differ; they come from the sign-off run on the extraction of commit 6f20af6 and, for the loop probes, from `signoff sim signoff/ldo.toml vloop iloop` on the work tree of commit 25cecb1 with the benches of commit ca6aee4.
 
 ### dc
 
 | Corner | VIN | VOUT, IL 0 | Iq, IL 0 | VOUT, 0.1 mA | VOUT, 1 mA | VOUT, 5 mA | Largest ripple | Power-ups |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.6 V | 1.2002 V | 6.53 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.0 mV | 0 |
-| tt | 1.8 V | 1.2002 V | 6.59 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.0 mV | 1 |
-| tt | 2.0 V | 1.2003 V | 6.64 uA | 1.2003 V | 1.2003 V | 1.2003 V | 0.1 mV | 0 |
-| ss_cold | 1.6 V | 1.2001 V | 5.83 uA | 1.2001 V | 1.2001 V | 1.2001 V | 0.1 mV | 0 |
-| ss_cold | 1.8 V | 1.2002 V | 5.90 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.0 mV | 0 |
-| ss_cold | 2.0 V | 1.2003 V | 5.96 uA | 1.2003 V | 1.1950 V | 1.2003 V | 9.7 mV | 1 |
-| ff_hot | 1.6 V | 1.2016 V | 7.56 uA | 1.2016 V | 1.2016 V | 1.2016 V | 0.0 mV | 0 |
-| ff_hot | 1.8 V | 1.2017 V | 7.62 uA | 1.2017 V | 1.2017 V | 1.2017 V | 0.0 mV | 0 |
-| ff_hot | 2.0 V | 1.2018 V | 7.68 uA | 1.2018 V | 1.2018 V | 1.2018 V | 0.0 mV | 0 |
-| sf_cold | 1.6 V | 1.2001 V | 6.16 uA | 1.2001 V | 1.2001 V | 1.2001 V | 0.0 mV | 0 |
-| sf_cold | 1.8 V | 1.2002 V | 6.23 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.0 mV | 0 |
-| sf_cold | 2.0 V | 1.2003 V | 6.30 uA | 1.2003 V | 1.2003 V | 1.2003 V | 0.2 mV | 0 |
-| fs_hot | 1.6 V | 1.2055 V | 7.47 uA | 1.2055 V | 1.2055 V | 1.2055 V | 0.0 mV | 1 |
-| fs_hot | 1.8 V | 1.2057 V | 7.57 uA | 1.2056 V | 1.2056 V | 1.2056 V | 0.0 mV | 0 |
-| fs_hot | 2.0 V | 1.2057 V | 7.70 uA | 1.2057 V | 1.2057 V | 1.2057 V | 0.0 mV | 0 |
+| tt | 1.6 V | 1.2001 V | 6.76 uA | 1.2001 V | 1.2001 V | 1.2002 V | 0.0 mV | 0 |
+| tt | 1.8 V | 1.2002 V | 6.82 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.0 mV | 0 |
+| tt | 2.0 V | 1.2003 V | 6.87 uA | 1.2003 V | 1.2003 V | 1.2003 V | 0.0 mV | 0 |
+| ss_cold | 1.6 V | 1.2001 V | 6.07 uA | 1.2001 V | 1.2001 V | 1.2001 V | 0.1 mV | 0 |
+| ss_cold | 1.8 V | 1.2002 V | 6.14 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.1 mV | 0 |
+| ss_cold | 2.0 V | 1.2003 V | 6.20 uA | 1.2003 V | 1.2003 V | 1.2003 V | 0.0 mV | 0 |
+| ff_hot | 1.6 V | 1.2014 V | 7.71 uA | 1.2014 V | 1.2015 V | 1.2015 V | 0.0 mV | 0 |
+| ff_hot | 1.8 V | 1.2015 V | 7.77 uA | 1.2015 V | 1.2015 V | 1.2016 V | 0.0 mV | 0 |
+| ff_hot | 2.0 V | 1.2016 V | 7.82 uA | 1.2016 V | 1.2016 V | 1.2016 V | 0.0 mV | 0 |
+| sf_cold | 1.6 V | 1.2001 V | 6.37 uA | 1.2001 V | 1.2001 V | 1.2001 V | 0.0 mV | 0 |
+| sf_cold | 1.8 V | 1.2002 V | 6.44 uA | 1.2002 V | 1.2002 V | 1.2002 V | 0.1 mV | 0 |
+| sf_cold | 2.0 V | 1.2003 V | 6.51 uA | 1.2003 V | 1.2003 V | 1.2003 V | 0.1 mV | 0 |
+| fs_hot | 1.6 V | 1.2050 V | 7.52 uA | 1.2050 V | 1.2050 V | 1.2050 V | 0.0 mV | 0 |
+| fs_hot | 1.8 V | 1.2051 V | 7.59 uA | 1.2051 V | 1.2051 V | 1.2052 V | 0.0 mV | 0 |
+| fs_hot | 2.0 V | 1.2052 V | 7.66 uA | 1.2052 V | 1.2052 V | 1.2052 V | 0.0 mV | 0 |
 
-Every point regulates within 6 mV of 1.2 V, from 1.1950 V (ss_cold, 2.0 V, 1 mA) to 1.2057 V (fs_hot, 1.8 and 2.0 V), and Iq is 5.83 to 7.70 uA at no load, which meets the 20 uA row and the 10 uA stretch row. At ss_cold, 2.0 V and 1 mA the run fell back to a power-up and read 9.7 mV of ripple. Over the 120 mismatch runs VOUT spans 1.1697 to 1.2188 V (sample 19 at 1.6 V and sample 4 at 2.0 V), and Iq at no load 5.85 to 7.12 uA, but sign-off voided 6 of those runs (see Operating point). With the dc bench of the next commit, a `signoff sim` of the same 120 runs (`--corner tt --at vdd=1.6,2.0 --at iload=0,5e-3 --samples 30`) printed the same span of VOUT, sent 21 runs to a power-up and voided 2, both at 5 mA (sample 11 at 1.6 V and sample 21 at 2.0 V), so the iq_mc row, at IL = 0, was met and the vout_mc row stayed open. The damped op of the dc bench now voids none of them, and the vout_mc row is met (see Operating point). Over 30 samples at tt, 1.6 V and IL = 0 the standard deviation of VOUT is 14.7 mV, against 29 mV on the extraction of the first build of this circuit with the smaller error amplifier (`doc/step_study.md`). 24 of the 180 runs fell back to a power-up.
+Every point regulates within 6 mV of 1.2 V, from 1.2001 V (tt, ss_cold and sf_cold at 1.6 V) to 1.2052 V (fs_hot, 2.0 V), and Iq is 6.07 to 7.82 uA at no load, which meets the 20 uA row and the 10 uA stretch row. No run fell back to a power-up. Iq is 0.2 uA above the former 5.83 to 7.70 uA, because the sensor carries more of IA0 at rest now that RA draws less of it.
+
+Over the 120 mismatch runs of the vout_mc and iq_mc rows at tt, VOUT spans 1.1788 V (sample 10 at 1.6 V and IL = 0) to 1.2245 V (sample 30 at 2.0 V and 5 mA), and Iq at no load 6.18 to 7.45 uA. Over the 60 runs of the vout_mc_cold row at ss_cold and 1.6 V, VOUT spans 1.1777 to 1.2254 V. No mismatch run fell back to a power-up. On the first extraction of this change, with the former input pair, sample 6 read 1.2635 V at every point of both rows, which is what doubled the pair.
 
 ### start-up
 
-VOUT stays within the window 36.0 us (ff_hot, 300 pF, 5 mA) to 55.7 us (ss_cold, 50 pF, 5 mA) after the ramp starts, against 51.0 to 66.6 us for the first circuit, because C_G is 7.5 pF instead of 10 pF. The stretch row of 5 us is still missed. Every power-up ended within the window with at most 1.1 mV of ripple.
+VOUT stays within the window 34.7 us (ff_hot, 50 pF, 5 mA) to 52.2 us (ss_cold, 50 pF, 5 mA) after the ramp starts, against 36.0 to 55.7 us before. The stretch row of 5 us is still missed, because the error amplifier slews C_G with about 0.1 uA.
 
 ### step
 
 | Corner | CL | VIN | First edge | Worst drop | First release | Worst rise | Rise while the load rises | Settling after r1 | Attempts |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 50 pF | 1.6 V | 392 mV | 715 mV | 335 mV | 335 mV | 334 mV | 6.2 us | 1 |
-| tt | 50 pF | 2.0 V | 376 mV | 743 mV | 343 mV | 343 mV | 380 mV | 7.9 us | 1 |
-| tt | 300 pF | 1.6 V | 382 mV | 790 mV | 307 mV | 307 mV | 292 mV | 7.1 us | 1 |
-| tt | 300 pF | 2.0 V | 353 mV | 760 mV | 306 mV | 306 mV | 395 mV | 9.0 us | 1 |
-| ss_cold | 50 pF | 1.6 V | 344 mV | 344 mV | 300 mV | 300 mV | 277 mV | 7.1 us | 1 |
-| ss_cold | 50 pF | 2.0 V | 380 mV | 381 mV | 294 mV | 433 mV | 594 mV | 12.1 us | 1 |
-| ss_cold | 300 pF | 1.6 V | 387 mV | 387 mV | 281 mV | 281 mV | 267 mV | 7.2 us | 1 |
-| ss_cold | 300 pF | 2.0 V | 282 mV | 506 mV | 272 mV | 402 mV | 623 mV | 12.1 us | 1 |
-| ff_hot | 50 pF | 1.6 V | 468 mV | 710 mV | 373 mV | 373 mV | 374 mV | 5.9 us | 1 |
-| ff_hot | 50 pF | 2.0 V | 453 mV | 732 mV | 406 mV | 406 mV | 397 mV | 2.3 us | 1 |
-| ff_hot | 300 pF | 1.6 V | 428 mV | 742 mV | 346 mV | 346 mV | 336 mV | 4.3 us | 1 |
-| ff_hot | 300 pF | 2.0 V | 414 mV | 717 mV | 354 mV | 354 mV | 430 mV | 3.4 us | 1 |
-| sf_cold | 50 pF | 1.6 V | 327 mV | 647 mV | 287 mV | 287 mV | 287 mV | 6.9 us | 1 |
-| sf_cold | 50 pF | 2.0 V | 310 mV | 777 mV | 287 mV | 288 mV | 440 mV | 12.0 us | 1 |
-| sf_cold | 300 pF | 1.6 V | 342 mV | 781 mV | 259 mV | 259 mV | 245 mV | 7.7 us | 1 |
-| sf_cold | 300 pF | 2.0 V | 302 mV | 760 mV | 252 mV | 258 mV | 467 mV | 12.1 us | 1 |
-| fs_hot | 50 pF | 1.6 V | 473 mV | 793 mV | 379 mV | 379 mV | 381 mV | 4.8 us | 1 |
-| fs_hot | 50 pF | 2.0 V | 460 mV | 775 mV | 421 mV | 422 mV | 418 mV | 6.2 us | 1 |
-| fs_hot | 300 pF | 1.6 V | 498 mV | 818 mV | 362 mV | 362 mV | 355 mV | 4.7 us | 1 |
-| fs_hot | 300 pF | 2.0 V | 492 mV | 790 mV | 369 mV | 369 mV | 357 mV | 6.6 us | 1 |
+| tt | 50 pF | 1.6 V | 387 mV | 740 mV | 337 mV | 337 mV | 337 mV | 6.1 us | 1 |
+| tt | 50 pF | 2.0 V | 372 mV | 791 mV | 345 mV | 345 mV | 344 mV | 7.7 us | 1 |
+| tt | 300 pF | 1.6 V | 328 mV | 796 mV | 305 mV | 305 mV | 294 mV | 6.6 us | 1 |
+| tt | 300 pF | 2.0 V | 343 mV | 770 mV | 304 mV | 304 mV | 304 mV | 6.8 us | 1 |
+| ss_cold | 50 pF | 1.6 V | 329 mV | 736 mV | 301 mV | 301 mV | 298 mV | 3.4 us | 1 |
+| ss_cold | 50 pF | 2.0 V | 311 mV | 803 mV | 299 mV | 299 mV | 297 mV | 7.6 us | 1 |
+| ss_cold | 300 pF | 1.6 V | 320 mV | 832 mV | 272 mV | 272 mV | 257 mV | 3.3 us | 1 |
+| ss_cold | 300 pF | 2.0 V | 297 mV | 805 mV | 264 mV | 264 mV | 249 mV | 8.3 us | 1 |
+| ff_hot | 50 pF | 1.6 V | 459 mV | 689 mV | 374 mV | 374 mV | 376 mV | 8.0 us | 1 |
+| ff_hot | 50 pF | 2.0 V | 447 mV | 726 mV | 407 mV | 407 mV | 395 mV | 7.3 us | 1 |
+| ff_hot | 300 pF | 1.6 V | 374 mV | 728 mV | 344 mV | 344 mV | 336 mV | 7.2 us | 1 |
+| ff_hot | 300 pF | 2.0 V | 369 mV | 695 mV | 353 mV | 353 mV | 345 mV | 2.4 us | 1 |
+| sf_cold | 50 pF | 1.6 V | 324 mV | 797 mV | 289 mV | 289 mV | 287 mV | 5.8 us | 1 |
+| sf_cold | 50 pF | 2.0 V | 308 mV | 829 mV | 290 mV | 291 mV | 284 mV | 8.1 us | 1 |
+| sf_cold | 300 pF | 1.6 V | 281 mV | 791 mV | 256 mV | 256 mV | 242 mV | 6.3 us | 1 |
+| sf_cold | 300 pF | 2.0 V | 294 mV | 762 mV | 252 mV | 252 mV | 321 mV | 9.0 us | 1 |
+| fs_hot | 50 pF | 1.6 V | 472 mV | 750 mV | 378 mV | 378 mV | 382 mV | 4.0 us | 2 |
+| fs_hot | 50 pF | 2.0 V | 457 mV | 759 mV | 422 mV | 422 mV | 417 mV | 3.9 us | 1 |
+| fs_hot | 300 pF | 1.6 V | 434 mV | 807 mV | 360 mV | 360 mV | 354 mV | 4.0 us | 2 |
+| fs_hot | 300 pF | 2.0 V | 420 mV | 773 mV | 367 mV | 367 mV | 357 mV | 4.0 us | 1 |
 
-No train settles: after the first release VOUT stays more than 2 mV from its no-load value for the whole 12 us window at every corner, because after a release only the divider and the sensor draw from CL once MPD has pulled P down, so `undershoot_mv` and `overshoot_mv` are not printed. The first edge from rest dips 282 to 498 mV, against 294 to 592 mV for the first circuit, but a re-step 100 ns to 1 us after a release dips up to 818 mV (fs_hot, 300 pF, 1.6 V), because MPD leaves P far below its rest level (review finding H5). At ss_cold the worst drop is the first edge, and the rise while the load is still rising reaches 623 mV at ss_cold, 2.0 V and 300 pF. The step bench took 2,703 s over its 20 runs and the dc bench 3,236 s over its 180 in this run, against 1,391 and 816 s for the first circuit in the clean-clone run of 5994d56; a run from the op takes 12 to 15 s here, of which ngspice's source stepping takes about 8 s (a scratch deck timed on one core).
+No train settles: after the first release VOUT stays more than 2 mV from its no-load value for the whole 12 us window at every corner, so `undershoot_mv` and `overshoot_mv` are not printed. The first edge from rest dips 281 to 472 mV, against 282 to 498 mV before, and less than before at 19 of the 20 points (ss_cold, 300 pF, 2.0 V dips 297 mV against 282 mV); the rise while the load is still rising now reaches at most 417 mV (fs_hot, 50 pF, 2.0 V), where it reached 623 mV at ss_cold, 2.0 V and 300 pF. A re-step 100 ns to 5 us after a release dips up to 832 mV (ss_cold, 300 pF, 1.6 V), because MPD leaves P far below its rest level (review finding H5). At the cold corners that now happens as at the others: before, the worst drop there was the first edge (344 to 387 mV at ss_cold), because the comparator's sensor copy ran at a lower rest current and MPD barely fired after a release. Two runs at fs_hot, 1.6 V, took a second attempt with a 100 ns ceiling. The step bench took 2,032 s over its 20 runs and the dc bench 1,706 s over its 240 in this run, on seven cores of a busy machine.
 
 ### Loop probes
 
-The figures below are from `signoff sim signoff/ldo.toml vloop iloop` on the reduced extraction of the core, on the work tree of commit 25cecb1 with the benches of commit ca6aee4, at the 12 points of each row. The voltage loop meets its row everywhere, and it crosses at 12 to 20 kHz, below every crossing of the current loop (40 kHz to 2.2 MHz). 16 of the 120 ops took the damped second attempt, and no sweep's op moved from the judged one.
-
 | Corner | vloop margin, degrees | vloop crossing | iloop margin, degrees | iloop crossing | iloop points below 45 degrees |
 |---|---|---|---|---|---|
-| tt | 86.9 to 87.2 | 15.7 to 16.1 kHz | 22.4 to 70.5 | 117 to 969 kHz | 0 and 20 uA at 300 pF (25.5, 22.4), 20 uA at 50 pF (40.1) |
-| ss_cold | 85.5 to 86.1 | 12.2 to 12.8 kHz | -2.0 to 69.4 | 72 to 949 kHz | every load at 300 pF (25.6, -2.0, 28.2, 40.5, 42.4 and 43.4 from 0 to 5 mA), 20 uA and 0.2 mA at 50 pF (24.7, 44.0) |
-| ff_hot | 82.4 to 84.3 | 19.2 to 20.1 kHz | 25.8 to 111.4 | 84 to 311 kHz | 0 at 300 pF (25.8) |
-| sf_cold | 87.2 to 87.5 | 12.5 to 12.7 kHz | -17.9 to 93.7 | 105 to 2,153 kHz | 0 and 20 uA at 300 pF (30.4, -17.9), 20 uA at 50 pF (44.9) |
-| fs_hot | 62.7 to 77.2 | 17.0 to 19.3 kHz | 42.0 to 101.0 | 41 to 92 kHz | 0 at 300 pF (42.0) |
+| tt | 85.5 to 86.0 | 16.8 to 17.3 kHz | 27.9 to 87.6 | 100 to 950 kHz | 0 at 300 pF (27.9) |
+| ss_cold | 85.8 to 86.2 | 12.8 to 13.2 kHz | 31.3 to 96.2 | 84 to 995 kHz | 0 at 300 pF (31.3) |
+| ff_hot | 78.2 to 81.7 | 20.6 to 22.2 kHz | 29.1 to 108.9 | 71 to 200 kHz | 0 at 300 pF (29.1) |
+| sf_cold | 86.6 to 86.9 | 13.0 to 13.2 kHz | 33.9 to 99.1 | 100 to 1,056 kHz | 0 at 300 pF (33.9) |
+| fs_hot | 64.2 to 74.9 | 18.7 to 21.7 kHz | 37.7 to 100.9 | 46 to 90 kHz | 0 at 300 pF (37.7) |
 
-No voltage loop is conditional. The current loop is conditional (`conditional` = 1) at IL = 0 and at 20 uA with 300 pF at every corner, and at IL = 0 with 50 pF at tt, ss_cold, ff_hot and sf_cold. Its gain at 100 Hz is -42 to -46 dB, because the closed voltage loop holds VOUT there, and it rises to cross 0 dB upward before it falls (review case S3). At tt, ss_cold and sf_cold, from 0.2 mA up, the current loop crosses near 0.95 MHz on the flank of a resonance that the schematic does not show, where the schematic crosses at 2.3 to 4.2 MHz at tt. The negative margins at 20 uA and 300 pF at the cold corners are consistent with the light-load ripple of up to 12.4 mV of a power-up at ss_cold (see Known problems).
+The voltage loop meets its row everywhere (64.2 to 86.9 degrees, 62.7 to 87.5 before), and it crosses at 13 to 22 kHz, below every crossing of the current loop (46 kHz to 1.06 MHz). The current loop misses its row only at IL = 0 and 300 pF, at every corner (27.9 to 37.7 degrees), where it missed at 16 of the 60 points before, among them 20 uA and 300 pF at the cold corners with -17.9 and -2.0 degrees and every load at ss_cold with 300 pF. Its margin at IL = 0 and 300 pF fell at fs_hot (42.0 to 37.7 degrees) and rose at the other four corners. At tt, ss_cold and sf_cold from 0.2 mA up the current loop still crosses near 1 MHz on the flank of the extraction's resonance, now with 66.8 to 99.1 degrees.
+
+No voltage loop is conditional. The current loop is conditional at IL = 0 with 300 pF at every corner and with 50 pF at tt, ss_cold and sf_cold, and at 20 uA and 300 pF at tt, ff_hot and fs_hot. Its gain at 100 Hz is -42 to -46 dB, because the closed voltage loop holds VOUT there, and it rises to cross 0 dB upward before it falls (review case S3). 10 of the 120 ops took more than one attempt, all at ss_cold and sf_cold, and no sweep's op moved from the judged one.
 
 ## Figures of the first circuit
 
@@ -331,6 +354,10 @@ Three comparisons hold the benches from the op against the power-up that the dc 
 
 CI must end within 60 minutes on two cores, and the target is 40 minutes for what runs today and 50 minutes once every bench and fault of the specification is in. Sign-off runs its simulations on both cores, so a bench costs half the sum of its runs in wall time. Loading the kit's models takes about 3 s of every run.
 
+### The vout_mc_cold row
+
+The vout_mc_cold row adds 60 dc runs, 30 samples at IL = 0 and 5 mA. In the clean-clone `.ci/run` of commit 45284d7 under `taskset -c 0,1`, while other work ran on the machine's other cores, they took 542 s of run time, about 270 s of wall time, and the whole run took 3,738 s. 100 samples, which would catch a failure rate per sample about three times lower than 30 do, would add 140 more runs, about 1,260 s of run time or 630 s of wall time, which CI has no room for. The row's 100-sample run is therefore made outside CI: on the extraction of commit 0013897 (`signoff sim signoff/ldo.toml dc --corner ss_cold --samples 100 --at vdd=1.6 --at iload=0,5e-3 -j 7`) all 200 runs regulate, from 1.1505 V (sample 41 at IL = 0) to 1.2371 V, and one of them fell back to a power-up.
+
 ### With the loop probes
 
 Measured with `signoff sim` on six busy cores on the work tree of commit 25cecb1, a probe run on the reduced core takes 7.2 s on average (120 runs, 859 s in all). The clean-clone run of commit 2afaa1d on two cores, with both netlists reduced, took 1,783 s in all, of which the spec check took 1,154 s. The run with the full `verdrop_ldo` is slower by the dc and step benches' share.
@@ -389,14 +416,15 @@ This fits the 50 minutes only under those two conditions. A faulted train that r
 
 ## Known problems
 
-These are the open results of the benches and checks above for the second circuit. The first circuit's limit cycle at 5 mA and its second point at fs_hot, 1.6 V and 5 mA on the schematic are gone: the small kick at 5 mA now settles (0.011 mV peak to peak 7 to 11 us after it) and the op at fs_hot, 1.6 V and 5 mA regulates at 1.2062 V (`tests/test_regulator.py` on the work tree of commit 6f20af6), so both cases left `tests/misses.md`.
+These are the open results of the benches and checks above for the built circuit. The first circuit's limit cycle at 5 mA and its second point at fs_hot, 1.6 V and 5 mA on the schematic are gone: the small kick at 5 mA now settles (0.011 mV peak to peak 7 to 11 us after it) and the op at fs_hot, 1.6 V and 5 mA regulates at 1.2062 V (`tests/test_regulator.py` on the work tree of commit 6f20af6), so both cases left `tests/misses.md`.
 
-- No step train settles, and a re-step 100 ns to 1 us after a release dips up to 818 mV, because MPD pulls P far below its rest level and the floor clamp holds it only near FL less a standard threshold (review finding H5). The step rows and the two step faults stay open.
-- On the extraction the current loop has 25.5 to 42.0 degrees at IL = 0 and 300 pF at every corner, negative margins at 20 uA and 300 pF at sf_cold and ss_cold, and less than 45 degrees at every load at ss_cold with 300 pF (see Loop probes), so the iloop_pm row and the short_ra fault stay open. A second RZ segment mended IL = 0 and broke 5 mA on the schematic of an earlier form, so the compensation must follow the load.
+- No step train settles, and a re-step 100 ns to 5 us after a release dips up to 832 mV, because MPD pulls P far below its rest level and the floor clamp holds it only near FL less a standard threshold (review finding H5). The step rows and the two step faults stay open.
+- On the extraction the current loop has 27.9 to 37.7 degrees at IL = 0 and 300 pF at every corner (see Loop probes), so the iloop_pm row and the short_ra fault stay open. A second RZ segment mended IL = 0 and broke 5 mA on the schematic of an earlier form, so the compensation must follow the load.
 - At ss_cold and 2.0 V a power-up at light load keeps a ripple of up to 9.7 mV peak to peak in the read window (1 mA in the run above; 12.4 mV at 0.1 mA in an earlier run of the same circuit), a limit cycle of the current loop at light load and cold. VOUT stays inside the window.
-- The op of the extraction is fragile. With plain source stepping 24 of the 180 dc runs fell back to a power-up and 2 mismatch runs were voided. The damped op of the dc bench removes both on this extraction, but damping did not converge at ss_cold on the core's reduced extraction and under the half_pass_fingers fault on a reduced `verdrop_ldo`, so the loop probes take it only as a second attempt, `verdrop_ldo` is not reduced, and the step bench keeps plain source stepping (see Operating point and Extracted netlist for the benches).
+- The op of the extraction is fragile. With plain source stepping 24 of the 180 dc runs fell back to a power-up and 2 mismatch runs were voided. The damped op of the dc bench removes both on this extraction, but damping ended in an ngspice error at ss_cold on the core's reduced extraction and did not converge under the half_pass_fingers fault on a reduced `verdrop_ldo`, so the loop probes take it only as their last attempt, `verdrop_ldo` is not reduced, and the step bench keeps plain source stepping (see Operating point and Extracted netlist for the benches). On the first extractions of the present circuit, 12 current-loop ops at ss_cold stayed false after the four attempts that the probes had then, and 4 voltage-loop runs at ss_cold were voided by the damped attempt, before the 100 TOhm and 10 POhm shunts were added in front of it.
 - The reviewer of c1h found a second dc point at the cold corners at 5 mA with P at VIN (H7). Ops from five initial guesses with `.nodeset` on an earlier form of the build (the comparator copy at 0.7 um and the smaller error amplifier) gave only the regulating point at ss_cold and sf_cold, 1.6 and 2.0 V, but the same guesses also gave only that point on c1h, so they do not show that the second point is gone, and the built form was not tried.
-- The start-up takes 36 to 56 us against the 5 us stretch bar, because the error amplifier slews C_G with about 0.1 uA.
-- The sizing model's built form follows both loops on the schematic at every corner, but not the extracted current loop at tt, ss_cold and sf_cold, which crosses on a resonance near 0.9 MHz that the model does not contain (`doc/sizing.md`, `open:sizing:prediction`).
+- The start-up takes 35 to 52 us against the 5 us stretch bar, because the error amplifier slews C_G with about 0.1 uA.
+- The margin of the drive of P with the sensor off is known from a scratch deck on the schematic (see Drive of P with the sensor off) and from the vout_mc_cold row's 30 samples on the extraction, not from an extracted deck of the drive itself.
+- The sizing model's built form follows the voltage loop on both netlists at every corner, but not the schematic's current loop at sf_cold (21.9 degrees apart at 300 pF and 2 mA) nor the extracted current loop at tt, ss_cold and sf_cold, which crosses on a resonance near 0.9 MHz that the model does not contain (`doc/sizing.md`, `open:sizing:prediction`).
 - The bias loop holds X 0.3% to 9.7% above VREF, worst at the hot corners and 2.0 V, from drain-voltage differences in its mirrors. These figures come from a scratch deck of the first circuit's compile that is not kept, and the bias generator is unchanged.
 - ngspice applies no temperature coefficient to the res_xhigh_po body (see `doc/primitives.md`), so every bias current above drifts less in simulation than on silicon.

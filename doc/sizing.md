@@ -125,8 +125,8 @@ The built form keeps the element list of the folded model and changes its values
 | Part | First circuit | Built form |
 |---|---|---|
 | Mirror 2 | `pfet_01v8` units | the `plong` sweep, two 1/4 um fingers a unit |
-| Pull-down of P | MS3 at 1/100 of the sensor | the rest sink, 2 `nlong` fingers from NA, with no signal gain |
-| RA, RB, RZ | 2.0 MOhm, 1.6 MOhm, 300 kOhm | 4, 3 and 1 segments of 99,989 Ohm, RZ also moved by the resistor corner |
+| Pull-down of P | MS3 at 1/100 of the sensor | the rest sink, 1 `nlong` finger from NA, with no signal gain |
+| RA, RB, RZ | 2.0 MOhm, 1.6 MOhm, 300 kOhm | 5, 3 and 1 segments of 99,989 Ohm, RZ also moved by the resistor corner |
 | C_G, C_Z | 10 pF, 5 pF | 3 and 2 stacked MIM units at the corner's cap parameters (7.5 and 5 pF nominal) |
 | IA0, EA tail, rest sink | set values | from the bias loop, with VREF across the 12 segments below X |
 | EA input | one finger | 4 fingers a side, read from the `psense` sweep |
@@ -145,25 +145,27 @@ The built form leaves out the sensor copy MSP (18 nA at rest, a load on ISENSE o
 
 ### Results
 
-The figures below were printed by `python -m verdrop.regulator.factors --sim` on the work tree of commit 25cecb1 with the benches of commit ca6aee4. The schematic run was made with `signoff sim signoff/ldo.toml vloop iloop --schematic -j 6 --out build/signoff/factors_sch5` and compared with `--netlist schematic`, and the extracted run with `signoff sim signoff/ldo.toml vloop iloop -j 6 --out build/signoff/loops5` and `--netlist layout`.
+The figures below were printed by `python -m verdrop.regulator.factors` on the work tree of commit 0013897. The extracted rows are from the loop probes of `signoff run signoff/ldo.toml -j 7`, read from `build/signoff/ldo`, and the schematic rows from `signoff sim signoff/ldo.toml vloop iloop --schematic -j 7 --out build/signoff/factors_sch`, compared with `--sim --netlist schematic`.
 
 | Netlist | Loop | Corner | UGF ratio | Largest PM difference, deg | Result |
 |---|---|---|---|---|---|
-| schematic | vloop | all five | 1.142 to 1.259 | +2.2 | pass |
-| schematic | iloop | tt | 0.962 to 1.083 | +9.6 | pass |
-| schematic | iloop | ss_cold | 1.036 to 1.228 | +1.9 | pass |
-| schematic | iloop | ff_hot | 1.044 to 1.078 | +4.0 | pass |
-| schematic | iloop | sf_cold | 0.932 to 1.055 | +8.3 | pass |
-| schematic | iloop | fs_hot | 1.177 to 1.319 | -9.1 | pass |
-| layout | vloop | all five | 1.201 to 1.333 | +2.7 | pass |
-| layout | iloop | ff_hot | 1.086 to 1.140 | +11.4 | pass |
-| layout | iloop | fs_hot | 1.229 to 1.395 | -9.4 | pass |
-| layout | iloop | tt, ss_cold, sf_cold | 0.360 to 4.23 | up to +105.3 | not judged |
+| schematic | vloop | all five | 1.119 to 1.270 | +1.8 | pass |
+| schematic | iloop | tt | 1.039 to 1.627 | -11.3 | pass |
+| schematic | iloop | ss_cold | 1.028 to 1.329 | -4.0 | pass |
+| schematic | iloop | ff_hot | 1.065 to 1.117 | -3.6 | pass |
+| schematic | iloop | sf_cold | 0.812 to 1.047 | +21.9 (300 pF, 2 mA) | fail |
+| schematic | iloop | fs_hot | 1.127 to 1.233 | -6.8 | pass |
+| layout | vloop | all five | 1.175 to 1.324 | +2.1 | pass |
+| layout | iloop | ff_hot | 1.104 to 1.170 | +7.9 | pass |
+| layout | iloop | fs_hot | 1.170 to 1.296 | -7.0 | pass |
+| layout | iloop | tt, ss_cold, sf_cold | 0.998 to 4.64 | up to +65.5 | not judged |
 
-The model places the voltage-loop crossing 14 to 33% above every probe, at nearly the same margin. The crossing follows beta GmEA / (2 pi C_G), so the input pair's transconductance, read from `psense` fingers of 1/0.5 um and not from the built 1/2 um fingers, is the likely cause.
+The one schematic row that fails is the current loop at sf_cold, where the probe crosses at 300 pF from 0.2 to 5 mA on a plateau that lies within a few dB of 0 dB (see below), so a small gain error moves the margin by tens of degrees. CI compares the extracted rows only.
+
+The model places the voltage-loop crossing 12 to 32% above every probe, at nearly the same margin. The crossing follows beta GmEA / (2 pi C_G), so the input pair's transconductance, read from `psense` fingers of 1/0.5 um and not from the built 1/2 um fingers, is the likely cause.
 
 The current loop at 0.2 mA and above hovers within a few dB of 0 dB from about 200 kHz to 4 MHz, so its crossing frequency moves by a factor of 2 to 4 for a gain error of 3 dB. With the first model's currents (the last column of the rest-current table) the built form placed the crossing at tt, 5 mA and 300 pF at 0.28 times the schematic's.
 
-On the extracted core the current loop turns through a sharp resonance at 0.76 to 0.91 MHz at tt, ss_cold and sf_cold, at every load and CL, where its phase falls by 470 to 2,470 degrees a decade, which the schematic does not show. The same crossing near 1 MHz was read on the extraction before its resistor networks were reduced. At ff_hot a milder one (260 to 310 degrees a decade at 0.76 MHz) leaves the crossing within the bars. At tt the resonance sets the crossing at 0.96 to 0.97 MHz from 0.2 mA up, where the schematic crosses at 2.3 to 4.2 MHz. The built form holds no extracted capacitance, so these three rows are printed with their reason and are not judged (`EXTRACTED_GAPS` in `verdrop/sizing/loops.py`). Remove a corner from that list once its probe is within the bars.
+On the extracted core the current loop turns through a sharp resonance at 0.76 to 0.91 MHz at tt, ss_cold and sf_cold, at every load and CL, where its phase fell by 470 to 2,470 degrees a decade in the runs of commit 25cecb1, which the schematic does not show. The same crossing near 1 MHz was read on the extraction before its resistor networks were reduced. At ff_hot a milder one (260 to 310 degrees a decade at 0.76 MHz in those runs) leaves the crossing within the bars. In the run above the resonance sets the crossing at tt at 0.94 to 0.95 MHz from 0.2 mA up. The built form holds no extracted capacitance, so these three rows are printed with their reason and are not judged (`EXTRACTED_GAPS` in `verdrop/sizing/loops.py`). Remove a corner from that list once its probe is within the bars.
 
 An earlier form of the probes took each sweep's op straight after the judged op, and ngspice then found other points at some runs (dc gains of -237 dB in the voltage loop and -139 dB in the current loop at ss_cold). Those runs failed the comparison on the schematic at ss_cold and sf_cold, and the probes now start every sweep from a reset (`doc/regulator.md`, vloop and iloop).

@@ -117,7 +117,7 @@ Figures of the built form on the schematic, with the study runner on a copy of `
 | Voltage loop, 20 points | 62.6 to 87.7 degrees, none conditional |
 | Turn-on model, undershoot / overshoot ratio to the bench | 0.39 to 0.60 / 0.94 to 1.06 |
 
-The model's overshoot now lies within 6% of the bench, because the copy no longer sits near its threshold. Its undershoot stays low by up to 2.6 times at 300 pF, for the reason given under Turn-on model. The figures of the built form on its extraction at all five corners are in `doc/regulator.md`.
+The model's overshoot now lies within 6% of the bench, because the copy no longer sits near its threshold. Its undershoot stays low by up to 2.6 times at 300 pF, for the reason given under Turn-on model. Since then RA has 5 segments, M5 3 units, the rest sink 1 finger and the error amplifier's input pair 16 um2 a side, for the drive of P at the cold corners and the spread of VOUT, and the built circuit's figures on its extraction at all five corners are in `doc/regulator.md`.
 
 ## Turn-on model
 
