@@ -781,10 +781,11 @@ B5 describes.
      - ``signoff sim`` of the dc bench at the mismatch runs.
        ``ldo:spec:vout_mc``.
    * - B4
-     - A power-up at ss_cold, 2.0 V and light load keeps up to 12.4 mV of
-       ripple.
+     - A power-up at the cold corners and light load can keep a ripple that
+       grows with CL and VIN, up to 7.3 mV at ss_cold, 2.0 V, 20 uA and
+       300 pF after a 1 us ramp. The dc bench's 50 pF does not bound it.
      - minor
-     - Sign-off, dc bench (``ripple_mv``).
+     - Start-up bench at light load and 300 pF (regulator's Known problems).
    * - B5
      - At ss_cold, 1.6 V, 6 of 100 samples did not regulate: P's drive with
        the sensor off was a small difference. Mended: RA 5 segments, M5 3

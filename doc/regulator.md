@@ -420,7 +420,7 @@ These are the open results of the benches and checks above for the built circuit
 
 - No step train settles, and a re-step 100 ns to 5 us after a release dips up to 832 mV, because MPD pulls P far below its rest level and the floor clamp holds it only near FL less a standard threshold (review finding H5). The step rows and the two step faults stay open.
 - On the extraction the current loop has 27.9 to 37.7 degrees at IL = 0 and 300 pF at every corner (see Loop probes), so the iloop_pm row and the short_ra fault stay open. A second RZ segment mended IL = 0 and broke 5 mA on the schematic of an earlier form, so the compensation must follow the load.
-- At ss_cold and 2.0 V a power-up at light load keeps a ripple of up to 9.7 mV peak to peak in the read window (1 mA in the run above; 12.4 mV at 0.1 mA in an earlier run of the same circuit), a limit cycle of the current loop at light load and cold. VOUT stays inside the window.
+- At the cold corners and light load a power-up can end in a lasting ripple, which grows with CL and with VIN. After a 1 us VIN ramp into a resistive load, the start-up bench read up to 7.3 mV peak to peak over its last 40 us at ss_cold, 2.0 V, 20 uA and 300 pF, and 6.2 mV at sf_cold, 2.0 V, 20 uA and 300 pF, against at most 2.2 mV with 50 pF and at most 0.6 mV at 1.6 V (`signoff sim signoff/ldo.toml startup --corner ss_cold,sf_cold --at vdd=1.6,2.0 --at iload=2e-5,1e-4,1e-3 --at cload=50p,300p` on the extraction of commit 0013897). The current loop is conditional at light load with 300 pF (see Loop probes). The dc bench, which starts from the op with 50 pF, reads at most 0.1 mV, so its ripple figure does not bound the ripple at 300 pF. VOUT stays inside the window.
 - The op of the extraction is fragile. With plain source stepping 24 of the 180 dc runs fell back to a power-up and 2 mismatch runs were voided. The damped op of the dc bench removes both on this extraction, but damping ended in an ngspice error at ss_cold on the core's reduced extraction and did not converge under the half_pass_fingers fault on a reduced `verdrop_ldo`, so the loop probes take it only as their last attempt, `verdrop_ldo` is not reduced, and the step bench keeps plain source stepping (see Operating point and Extracted netlist for the benches). On the first extractions of the present circuit, 12 current-loop ops at ss_cold stayed false after the four attempts that the probes had then, and 4 voltage-loop runs at ss_cold were voided by the damped attempt, before the 100 TOhm and 10 POhm shunts were added in front of it.
 - The reviewer of c1h found a second dc point at the cold corners at 5 mA with P at VIN (H7). Ops from five initial guesses with `.nodeset` on an earlier form of the build (the comparator copy at 0.7 um and the smaller error amplifier) gave only the regulating point at ss_cold and sf_cold, 1.6 and 2.0 V, but the same guesses also gave only that point on c1h, so they do not show that the second point is gone, and the built form was not tried.
 - The start-up takes 35 to 52 us against the 5 us stretch bar, because the error amplifier slews C_G with about 0.1 uA.
