@@ -41,9 +41,9 @@ Against the first circuit, the rest sink from NA holds both mirrors on at IL = 0
 
 ### Drive of P with the sensor off
 
-When VOUT dips far, G rails at VIN and the sensor is off, so the pull-up of P is the largest output of the current amplifier. Node A then gets IA0 less the current of RA at the diode's voltage, node B gets F1 times that less the current of RB at M4's voltage, and M5 must still exceed the rest sink. Both resistor currents grow at -40 C while IA0, made from VREF and a resistor, does not. With RA at 4 segments, 8 M5 units and 2 rest fingers, RA took about 82% of IA0 at ss_cold and 1.6 V, so the 5% spread of IA0 between mismatch samples became about 20% at the diode of mirror 1, and in some samples P could not reach the level that the pass array needs. RA of 5 segments leaves more of IA0 to the diode.
+When VOUT dips far, G rails at VIN and the sensor is off, so the pull-up of P is the largest output of the current amplifier. Node A then gets IA0 less the current of RA at the diode's voltage, node B gets F1 times that less the current of RB at M4's voltage, and M5 must still exceed the rest sink. Both resistor currents grow at -40 C while IA0, made from VREF and a resistor, does not. With RA at 4 segments, 8 M5 units and 2 rest fingers, RA took about 82% of IA0 at ss_cold and 1.6 V, so the 5% spread of IA0 between mismatch samples became about 20% at the diode of mirror 1 (scratch ops of 60 samples on the schematic with the sensor off), and in some samples P could not reach the level that the pass array needs. RA of 5 segments leaves more of IA0 to the diode.
 
-Each way to widen that margin also raises the current amplifier's small-signal gain at rest, and the current loop at sf_cold from 0.2 to 5 mA already crosses 0 dB on a plateau a few dB above it. That gain follows the rest sink, and the rest sink must stay above the leakage of M5 at fs_hot, where M5 idles at VSG near 0. M5 and the rest sink are therefore cut together, to 3 units and 1 finger, which lowers the gain at rest by about 6 dB (the loop gain at 1 MHz on the schematic) and keeps M5's leakage under the rest sink. In the scratch op of fs_hot, 1.6 V and IL = 0, M4 carries 8.0 nA now against 3.3 nA before, so the mirror, not the leakage, still sets what M5 gives. One rest finger against 8 M5 units let the leakage pass the rest sink there, and the comparator then held P with 14.8 uA of Iq. RB and IA0 were tried as well, and each cost more current-loop margin for the same drive.
+Each way to widen that margin also raises the current amplifier's small-signal gain at rest, and the current loop at sf_cold from 0.2 to 5 mA already crosses 0 dB on a plateau a few dB above it. That gain follows the rest sink, and the rest sink must stay above the leakage of M5 at fs_hot, where M5 idles at VSG near 0. M5 and the rest sink are therefore cut together, to 3 units and 1 finger, which lowers the gain at rest by about 6 dB (the loop gain at 1 MHz on the schematic) and keeps M5's leakage under the rest sink. In the scratch op of fs_hot, 1.6 V and IL = 0, M4 carries 8.0 nA now against 3.3 nA before, so the mirror, not the leakage, still sets what M5 gives. One rest finger against 8 M5 units let the leakage pass the rest sink there, and the comparator then held P with 14.8 uA of Iq. RB of 5 to 7 segments, alone or with 4 more IA0 fingers, was tried on the schematic in place of the RA change, and from 6 RB segments up, or with the extra IA0, the current loop at sf_cold fell below 45 degrees between 0.2 and 2 mA with 300 pF.
 
 The table gives the net current into P at P = 1.0 V with G held at VIN and VOUT at 1.2 V, from a scratch deck on the schematic with the kit's mismatch models and seeds 1 to N (not kept), on the netlists of commit 380022b (before) and 0013897 (now). The rest sink is 88 nA before and 44 nA now.
 
@@ -56,7 +56,7 @@ The table gives the net current into P at P = 1.0 V with G held at VIN and VOUT 
 | fs_hot | 1.6 V | 100 | 20.2 uA, 6.2 uA | 0 | 12.7 uA, 9.0 uA | 0 |
 | ff_hot | 2.0 V | 100 | 30.7 uA, 11.4 uA | 0 | 17.4 uA, 12.5 uA | 0 |
 
-The least drive now is 22 times the rest sink at ss_cold and 1.6 V, where it was below zero in 9 of 200 samples. The full drive at tt and the hot corners is lower than before, because M5 has 3 units instead of 8, and the first edge of the step train dips no deeper for it (see Figures of the built circuit).
+The least drive now is 22 times the rest sink at ss_cold and 1.6 V, where it was below zero in 9 of 200 samples. The full drive at tt and the hot corners is lower than before, because M5 has 3 units instead of 8, and the first edge of the step train still dips less than before at 19 of its 20 points (see Figures of the built circuit).
 
 ## Layout
 
@@ -196,7 +196,7 @@ The figures below are from one `signoff run signoff/ldo.toml -j 7` on the work t
 | fs_hot | 1.8 V | 1.2051 V | 7.59 uA | 1.2051 V | 1.2051 V | 1.2052 V | 0.0 mV | 0 |
 | fs_hot | 2.0 V | 1.2052 V | 7.66 uA | 1.2052 V | 1.2052 V | 1.2052 V | 0.0 mV | 0 |
 
-Every point regulates within 6 mV of 1.2 V, from 1.2001 V (tt, ss_cold and sf_cold at 1.6 V) to 1.2052 V (fs_hot, 2.0 V), and Iq is 6.07 to 7.82 uA at no load, which meets the 20 uA row and the 10 uA stretch row. No run fell back to a power-up. Iq is 0.2 uA above the former 5.83 to 7.70 uA, because the sensor carries more of IA0 at rest now that RA draws less of it.
+Every point regulates within 6 mV of 1.2 V, from 1.2001 V (tt, ss_cold and sf_cold at 1.6 V) to 1.2052 V (fs_hot, 1.8 and 2.0 V), and Iq is 6.07 to 7.82 uA at no load, which meets the 20 uA row and the 10 uA stretch row. No run fell back to a power-up. Iq is 0.2 uA above the former 5.83 to 7.70 uA, because the sensor carries more of IA0 at rest now that RA draws less of it.
 
 Over the 120 mismatch runs of the vout_mc and iq_mc rows at tt, VOUT spans 1.1788 V (sample 10 at 1.6 V and IL = 0) to 1.2245 V (sample 30 at 2.0 V and 5 mA), and Iq at no load 6.18 to 7.45 uA. Over the 60 runs of the vout_mc_cold row at ss_cold and 1.6 V, VOUT spans 1.1777 to 1.2254 V. No mismatch run fell back to a power-up. On the first extraction of this change, with the former input pair, sample 6 read 1.2635 V at every point of both rows, which is what doubled the pair.
 
