@@ -240,6 +240,18 @@ def test_node_beyond_10_v_gives_no_margin(bench, case, largest, false, tmp_path)
     assert ("pm_deg" in figures) == (not false)
 
 
+@pytest.mark.parametrize("bench", BENCHES)
+def test_op_that_holds_only_with_the_third_shunt_keeps_it_for_the_sweeps(bench, tmp_path):
+    figures = guarded(bench, "shunt_third", tmp_path)
+    assert figures["op_attempts"] == 3
+    assert figures["op_vout_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["false_point"] == 0
+
+    # a sweep reset back to the 10 TOhm shunt would find the set point 100 mV higher
+    assert figures["sweep_op_moved_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["pm_deg"] == pytest.approx(45.99, abs=0.02)
+
+
 @pytest.mark.parametrize("load", ["0", "5m"])
 def test_iq_is_the_vin_current_less_the_load(load, tmp_path):
     figures = probe("iloop", "pm46", tmp_path, load)
